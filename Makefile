@@ -1,13 +1,13 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/etaquad.toml
 PYTHON ?= python3
-CORNERS := tt,ss_hot,ff_cold,ss_cold
+CORNERS := tt,ss_hot,ff_cold,ss_cold,ff_hot
 
-.PHONY: all build test typ tables inmux-ron cmstep signoff clean
+.PHONY: all build test typ tables inmux-ron cmstep hold crossings layout signoff clean
 
 all: build
 
-build: build/etaquad_seq.vvp
+build: build/etaquad_seq.vvp build/gds/fg_core.gds
 
 build/etaquad_seq.vvp: rtl/etaquad_seq.sv
 	mkdir -p build
@@ -32,6 +32,22 @@ inmux-ron:
 # design review R9: 100 mV common-mode step after the zero is stored
 cmstep: build
 	$(SIGNOFF) sim $(CONFIG) cmstep --corner $(CORNERS) --out build/run-cmstep
+
+# fg_core drawn in sky130A, then checked and extracted by signoff
+layout: build/gds/fg_core.gds
+
+build/gds/fg_core.gds: layout/fg_core.py
+	$(PYTHON) layout/fg_core.py
+
+# 3 ms records at ss_hot and ff_hot, refresh running and stopped, five mismatch seeds at ss_hot
+hold: build
+	$(SIGNOFF) sim $(CONFIG) hold_record --corner ss_hot,ff_hot --out build/run-hold
+
+# each block's own bench once at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_hot_passives_low,ff_cold_passives_high
+BLOCK_BENCHES := blk_fg_core blk_rstboost blk_inmux blk_bias blk_servo_amp blk_mirror blk_zero blk_averager blk_testbuf
+crossings: build
+	$(SIGNOFF) sim tools/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/run-crossings
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

@@ -6,8 +6,8 @@ Vtest test 0 0
 Vamp_hf amp_hf 0 pwl(0 0 65u 0 65.01u 0.6)
 Vamp_lf amp_lf 0 0
 Vdc_bus dc_bus 0 0
-Vcm_pin cm_pin 0 pwl(0 {vdd/2-0.05} 40u {vdd/2-0.05} 40.2u {vdd/2+0.05})
-Vcm_bus cm_bus 0 {vdd/2}
+Bcm_pin cm_pin 0 V = v(vdd)/2 + pwl(time, 0, -0.05, 40u, -0.05, 40.2u, 0.05, 1, 0.05)
+Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref

@@ -8,8 +8,8 @@ Vamp_hf amp_hf 0 pwl(0 0 20u 0 20.01u 0.06 40u 0.06 40.01u 0.1 60u 0.1 60.01u 0.
 + 100u 0.225 100.01u 0.3 120u 0.3 120.01u 0.45 140u 0.45 140.01u 0.6)
 Vamp_lf amp_lf 0 0
 Vdc_bus dc_bus 0 0
-Vcm_pin cm_pin 0 {vdd/2}
-Vcm_bus cm_bus 0 {vdd/2}
+Bcm_pin cm_pin 0 V = v(vdd)/2
+Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref xdut.iout xdut.xmirror.out_mid @m.xdut.xmirror.xpo2.msky130_fd_pr__pfet_01v8_lvt[vdsat]

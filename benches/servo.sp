@@ -19,8 +19,8 @@ Brga rga 0 V = v(vba) + {tied*vdd + (1 - tied)*0.3}
 xbias vdd 0 ibias vdd sa sb sr vba dref nbias bias
 xservo vdd 0 dr dref vbo nbias servo_amp
 xmirror vdd 0 dpair dr dref iout mirror
-xzero vdd 0 iout out low low zero
-xavg out outref 0 low low vdd averager
+xzero vdd 0 iout out out vdd low low low vdd zero
+xavg out outref out 0 vdd low low 0 averager
 Vz vbo vb dc 0 ac {av}
 Iz 0 vb dc 0 ac {ai}
 .ends servo_loop

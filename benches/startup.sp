@@ -7,11 +7,11 @@ Vtest test 0 0
 Vamp_hf amp_hf 0 pwl(0 0 57u 0 57.01u 0.6)
 Vamp_lf amp_lf 0 0
 Vdc_bus dc_bus 0 0
-Vcm_pin cm_pin 0 {vdd/2}
-Vcm_bus cm_bus 0 {vdd/2}
+Bcm_pin cm_pin 0 V = v(vdd)/2
+Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
-save out outref ready en xdut.rst xdut.vb xdut.vba xdut.xcore.fg1 xdut.xcore.fg2 xdut.xcore.fgr xdut.xcore.fga xdut.xcore.fgb
+save out outref ready en xdut.rst xdut.vb xdut.vba xdut.xcore.fg1 xdut.xcore.fg2 xdut.xcore.fgr xdut.xcore.fga xdut.xcore.fgb xdut.xcore.fgs
 tran 1n 80u 0 2n
 let vo = v(out) - v(outref)
 meas tran ten when v(en)=0.9 rise=1
@@ -28,17 +28,20 @@ let d2 = v(xdut.xcore.fg2) - v(xdut.vb)
 let dr = v(xdut.xcore.fgr) - v(xdut.vb)
 let da = v(xdut.xcore.fga) - v(xdut.vba)
 let db = v(xdut.xcore.fgb) - v(xdut.vba)
+let ds = v(xdut.xcore.fgs) - v(xdut.vba)
 meas tran fg1_mv find d1 at=$&tbefore
 meas tran fg2_mv find d2 at=$&tbefore
 meas tran fgr_mv find dr at=$&tbefore
 meas tran fga_mv find da at=$&tbefore
 meas tran fgb_mv find db at=$&tbefore
-let gates = vector(5)
+meas tran fgs_mv find ds at=$&tbefore
+let gates = vector(6)
 let gates[0] = fg1_mv
 let gates[1] = fg2_mv
 let gates[2] = fgr_mv
 let gates[3] = fga_mv
 let gates[4] = fgb_mv
+let gates[5] = fgs_mv
 let fg_worst_mv = 1000*vecmax(abs(gates))
 meas tran step1 find d1 at=$&tafter
 meas tran stepa find da at=$&tafter

@@ -6,8 +6,8 @@ Vtest test 0 0
 Vamp_hf amp_hf 0 pwl(0 0 20u 0 20.01u 0.3)
 Vamp_lf amp_lf 0 0
 Vdc_bus dc_bus 0 0
-Vcm_pin cm_pin 0 {vdd/2}
-Vcm_bus cm_bus 0 {vdd/2}
+Bcm_pin cm_pin 0 V = v(vdd)/2
+Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref

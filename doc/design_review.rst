@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second review of the
-plan added three cases later. Each finding below carries its failing case, severity, the fix that went
+plan added three cases later. The first whole circuit was then reviewed from its netlists and runs
+(F1 to F9), and the plan changed to repair the hold was reviewed once more (F10 to F14). Each finding below carries its failing case, severity, the fix that went
 into the design, and the run that covers it. "Exists" says whether that run is in the project now.
 
 .. list-table::
@@ -21,7 +22,7 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - blocker
      - rstboost lifts each group's switch gates to return + vdd during reset. The switches stay in the
        p-substrate.
-     - startup prints V(FG) - V(return) of all five gates 10 ns before rst falls (fg_worst_mv, target
+     - startup prints V(FG) - V(return) of all six gates 10 ns before rst falls (fg_worst_mv, target
        under 1 mV) at every corner; residual at ss_cold
      - yes
    * - R2
@@ -45,8 +46,9 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - Junction leakage at 125 C walks the gates by up to 80 mV/ms under a full-scale tone.
      - blocker
      - Switches in the p-substrate, MA and MB with the pair's capacitance, periodic refresh.
-     - droop bench (2 ms at 125 C, with and without refresh)
-     - not yet
+     - hold (own rows hold_drift and hold_step at every corner); ``make hold``, 3 ms records at ss_hot
+       and ff_hot with the refresh running and stopped and five mismatch seeds at ss_hot
+     - hold yes; the ``make hold`` records are written but have not been run to the end
    * - R5
      - Full scale grows about 1.6 times from tt to ss, -40 C and compresses the top points against the
        output cascode.
@@ -97,8 +99,9 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - major
      - A test-mode output buffer to a tester pin, with twopoint and offset read through it under a stated
        tester load.
-     - twopoint through the buffer with the tester load
-     - not yet
+     - twopoint read at atout - atref through testbuf, with 20 pF and 10 MOhm on each tester pin in
+       every bench
+     - yes
    * - S2
      - A test bus parked at 0 V discharges the floating inputs through the off native switch during
        EQUALIZE, and every gate is reset at the wrong level.
@@ -115,4 +118,108 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - The averager is shorted to outref in OFF and RESET (clear), so every sequence settles from the zero.
      - startup (settle_pct) from power-up; restart, a full-scale tone before a change of test (own rows
        restart_settled and restart_ready)
+     - yes
+   * - F1
+     - The copier's hold node leaks through its switch and dummy (about 27 pA at ss_hot), so the output
+       rises 4.4% of full scale per ms at ss_hot, with no refresh.
+     - blocker
+     - Twin copier: a second copy with the same switch, dummy and capacitor holds the standing current,
+       so their common droop cancels; REFRESH resamples both.
+     - hold (hold_drift at every corner; met at zero input everywhere, missed at full scale at ff_hot
+       and listed); blk_zero prints the drift per ms with the residual at +3 and -3 sigma
+     - yes
+   * - F2
+     - At ff, 1.98 V, 125 C the residual was 3.0% of full scale and the exponent 1.63; that corner was
+       never simulated.
+     - blocker
+     - ff_hot is a sign-off corner of both limits files, with the F1 and F3 fixes.
+     - every row at ff_hot
+     - yes
+   * - F3
+     - The gates fall about 3.2 mV/ms at ss_hot, but the sr follower had its gate on vba, so the pair's
+       current rose about 0.8% of full scale per ms against the replica.
+     - blocker
+     - MS, a floating-gate copy of MA with both capacitors on vba, drives sr inside fg_core. The switch
+       gates rest at vss.
+     - hold prints the slope of each of the six gates; the drawn core holds the six gates in one
+       centroid
+     - yes
+   * - F4
+     - With a full-scale tone present at enable the output at READY was 7.3% short at ss_cold, since
+       SETTLE is 2.6 tau.
+     - major
+     - fast: for the first 60 cycles of SETTLE three of the four capacitor units follow out through the
+       boot buffer in testbuf.
+     - startup_tone (own row startup_tone) and restart with the tone present across a change of test
+       (own row restart_settled), at every corner
+     - yes
+   * - F5
+     - A low pulse on en shorter than a clock collapsed the bias while READY stayed high.
+     - major
+     - en low clears the sequencer asynchronously and returns it to OFF.
+     - dropout, a 50 ns dropout after READY (own rows dropout_fell and dropout_ready)
+     - yes
+   * - F6
+     - function read its 150 mV level 5 tau after a 600 to 150 mV step at ss_cold, 4% high.
+     - minor
+     - The 150 mV level comes first, from zero input, and the 600 mV level follows it.
+     - function at every corner
+     - yes
+   * - F7
+     - twopoint stepped from +300 to -300 mV, so the second reading had no step to settle, and read out
+       with no tester load.
+     - major
+     - +300 mV, zero for 30 us, -300 mV, each read at atout - atref under 20 pF and 10 MOhm 20 us after
+       its step.
+     - twopoint at every corner
+     - yes
+   * - F8
+     - The zero block's bias stayed on with en low, and the benches held the pins' common mode at a
+       fixed vdd/2 while vdd ramped.
+     - minor
+     - The zero block powers down with en; the host removes ibias while en is low; every bench's common
+       mode follows the vdd ramp.
+     - standby (own row standby at tt, printed at every corner as standby_corners); startup
+     - yes
+   * - F9
+     - bandwidth read its 300 mV level after 5.7 tau.
+     - minor
+     - Each level is read at least 7 tau of ss_cold (28 us) after its step.
+     - bandwidth
+     - yes
+   * - F10
+     - The twin cancels the common droop only at equal currents; with the residual before the zero at
+       3 sigma the copies' gm differ by 21 to 29% at ss_hot.
+     - major
+     - The refresh period comes from the zero block's bench with the residual forced to +3 and -3 sigma
+       at ss_hot and ff_hot.
+     - blk_zero (drift_pos_pct_ms, drift_neg_pct_ms) at ss_hot and ff_hot; ``make hold`` seeds
+     - yes
+   * - F11
+     - From a supply ramp at ss_cold the copier was 10 mV short after 6 us, since it sampled only in ZERO.
+     - major
+     - Both copies track from the start of RESET, from hold nodes precharged by a diode replica at I0
+       while rst is high.
+     - blk_zero at ss_cold (hold_err_mv, under 0.5 mV)
+     - yes
+   * - F12
+     - 1 ms hold records at five corners would cost 20,000 to 30,000 core-seconds in CI.
+     - major
+     - In CI the hold bench measures 49 us slopes scaled to the refresh period, and one refresh entry and
+       exit with a sequencer built for a short period; the 3 ms records are ``make hold``.
+     - hold; ``make hold``; CI wall time in the README
+     - yes
+   * - F13
+     - At a refresh exit iout sat at the copier's diode level and shared its charge with the averager,
+       a step of 0.9% of full scale.
+     - minor
+     - PRECHARGE: the boot buffer drives iout to V(out) through a switch in zero before the pass switch
+       closes.
+     - hold (step_pct, own row hold_step; missed at every corner and listed)
+     - yes
+   * - F14
+     - A standby figure taken as vdd plus ibias counts the host's 10 uA.
+     - minor
+     - The host removes ibias while en is low, and standby is the current into the vdd pin.
+     - standby
      - yes

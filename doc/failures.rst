@@ -98,3 +98,97 @@ Parked-pin leakage seen by a block bench but not the cause
    A run with the test bus at 0 V gave a different zero from one at vdd/2 at ss_hot. The cause was the
    copier's power-up recovery above, which the changed start-up transient exposed, not leakage from the
    bus: the parked bus draws 5 nA at 125 C.
+
+Twin copier: cascode bias too slow to start
+   The first twin copier kept the single copier's W = 64 um, L = 4 um cascodes, about 2 pF of gate each,
+   and cas_bias had only I0 to charge some 6 pF, so it took over 20 us from enable. Fix: W = 8 um,
+   L = 2 um cascodes.
+
+Twin copier: precharge too slow at I0
+   A diode replica at I0 needed about 10 us to charge both 1.2 pF hold nodes from nothing. Fix: the
+   replica is three copy units in parallel at about 3 I0.
+
+Twin copier: I0 too low for a negative residual
+   With I0 near 55 nA at tt and ss_cold, a copy holding I0 - 25 nA settled with a time constant of 1.4 to
+   1.8 us, and a zero with the residual at -3 sigma was left at -0.76% of full scale at ss_hot. Fix: I0
+   about 0.17 uA at tt. ss_hot is still the slowest corner (blk_zero prints hold_err_mv there).
+
+Zero block leaked 0.8 uA with en low
+   Minimum-length logic pfets leak about 0.22 uA each at ff, 125 C, so the zero block drew 831 nA with en
+   low. Fix: the block's logic uses L = 0.5 um, which gives about 12 nA in blk_zero.
+
+Race at the start of PRECHARGE
+   precharge rises on the edge where az falls, and the boot switch pulled iout before the sample switch
+   had opened. The held gate moved by 2.5 mV, and the zero after a refresh was -0.7% of full scale at
+   ff_hot. Fix: the boot switch is driven by a NOR of precharge's complement and track, so it closes only
+   once tracking has stopped.
+
+Output step at a refresh exit with the inputs still cut
+   The plan's sequence keeps the inputs cut in PRECHARGE. The pair then carries its zero-input current
+   when the pass switch closes, and the mirror needs some time to reach the full-scale current again:
+   blk_zero showed a step of -1.5% of full scale at tt. Fix: the inputs are routed again in PRECHARGE, so
+   the boot buffer absorbs the restored current at iout until the pass switch closes.
+
+Test buffer: cascode bias too weak
+   pcas and ncas came from W = 0.42 um, L = 20 um diodes and sat about 1.7 V from their rails. Fix:
+   L = 8 um diodes, which put the cascode sources about 0.25 V below vdd.
+
+Test buffer: quiescent current out of control
+   The class AB output drew 31 uA, with the nfet half starved, because the bias sink at L = 4 um carried
+   twice its design current and the replicas did not match the output's current density. Fix: an
+   L = 8 um sink and replicas at the output's current density, 4 to 6 uA.
+
+Test buffer: output cascode in triode at ff_hot
+   The lvt output pfet leaves only 0.18 V below vdd, which pushed the pfet cascode into triode and gave
+   2 mV of systematic offset. Fix: a longer, narrower output pfet (L = 1 um, W = 8 um), 0.5 mV at ff_hot.
+
+Test buffer: slow wake-up with switched bias
+   With the shared bias lines switched together with each buffer, the 2 pF pb line took about 2 us to
+   start, and the boot output was driven towards 0 V meanwhile. Fix: the shared bias stays on while en
+   is high (about 1.3 uA).
+
+Fast mode lost 2.8% at ff_hot
+   While parked, the boot copy's lvt output pfet leaks about 70 nA at ff, 125 C and lifted boot towards
+   vdd, and the off fast switches then leaked from boot into the moved capacitor units and out. With
+   fast for the first 6 us of SETTLE, out was 2.8% of full scale short of its settled value at READY.
+   Fix: the parked boot output is clamped to vss, and the boot-side fast switches are L = 0.5 um.
+
+Servo stalled at ff_hot
+   The mirror's diodes were lvt pfets of W = 160 um per diode. At ff, 125 C they carry the 0.2 uA of
+   2 Ith at a source-gate voltage of only 17 mV, so with MR still off the op-amp saw at most 17 mV
+   between dr and dref, its degenerated pair put 0.6 uA into the 8.2 pF Miller capacitor, and vb rose
+   at 0.07 V/us. vb was still 1 V short when the copiers took the zero, and the residual read 3.5% of
+   full scale and the exponent 1.74 (function and residual at ff_hot). Fix: every mirror device is
+   W = 20 um, L = 4 um under W = 20 um, L = 1.4 um, which leaves 0.13 V across a diode at 0.2 uA at
+   ff, 125 C and 0.85 V at an 8 uA peak at ss, -40 C. The residual at ff_hot is now 0.40%.
+
+Common mode kept rising in twopoint
+   The bench raised the pins' common mode with pwl(time, ...) in a B source, and ngspice extends such a
+   pwl along its last slope, so the pins ran up to 7 V and the 10 MHz output read 1 mV. Fix: a last
+   point far beyond the run holds the level (twopoint and cmstep).
+
+Floating gates charged by the simulator under a 10 MHz tone
+   With a full-scale 10 MHz tone the pair's gates rose by about 10 uV/us at tt, and out by 45 uV/us,
+   which the hold bench scaled to 2.9% of full scale over a refresh period and a step of -1.3% at the
+   refresh exit. The rise fell to less than half with reltol 1e-5, the followers' gates (same
+   capacitors, continuous current) showed none, and no device model here has gate current, so it is
+   taken as the integration's charge error on the floating nodes rather than leakage. Fix: hold takes
+   its full-scale slope with a 1 MHz tone, where the error per unit time is ten times smaller, and the
+   rows that read a 10 MHz level do so within 30 us of its step, where it is under 0.3% of full scale.
+   A refresh taken with the 1 MHz tone is no cure for the step, because out is held at its
+   instantaneous level and the 2 MHz ripple is 20 mV there, so the refresh is still taken at 10 MHz.
+
+Boot buffer too slow for a 1 us PRECHARGE
+   The parked boot output sits at vss, and the boot buffer slews at 0.25 to 0.5 V/us, so in the plan's
+   10-cycle PRECHARGE boot reached only 0.27 V of the 0.73 V on out at tt. The pass switch then closed
+   onto iout near 0.3 V, and out dipped 6.8 mV (1.6% of full scale) at the refresh exit. Fix:
+   PRECHARGE lasts 50 cycles, so a refresh takes 13 us with out held.
+
+Hold at ff_hot with a full-scale tone (open)
+   With the refresh every 200 us and the slopes taken at 1 MHz, hold meets its drift at tt (-0.14% of
+   full scale per period), ss_hot (-0.39%) and at zero input at ff_hot (-0.19%), but the full-scale
+   output at ff_hot rises by 5.9% per period, and every corner still steps at the refresh exit (-0.60%
+   at tt, -1.36% at ss_hot, -3.15% at ff_hot). Attempts so far: the 10 MHz tone (2.9% at tt, taken as
+   the simulator's charge error above), the 1 MHz tone, and the shorter period. The gates droop alike
+   at ff_hot (0.84 mV per period at zero input), so the full-scale drift there is not the common droop;
+   its cause is not found yet, and both rows stay open.

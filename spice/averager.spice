@@ -1,4 +1,4 @@
-.subckt averager out outref vss hold clear vdd
+.subckt averager out outref boot vss vdd hold clear fast
 
 * RESISTOR
 * 500 kOhm of res_high_po in four segments. The switch sits at the outref end,
@@ -23,10 +23,20 @@ XK4 clear_on clear_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244
 XK5 clear_on clear_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ driver
 
 * CAPACITOR
+* Three of the four units sit on ctop. While fast is high they follow out through the boot buffer,
+* so tau falls four times and the gain I*R stays, and they rejoin out at its own level.
 XC1 out vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 $ 1.6 pF each, 6.4 pF in all
-XC2 out vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2
-XC3 out vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2
-XC4 out vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2
+XC2 ctop vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2
+XC3 ctop vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2
+XC4 ctop vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2
+
+* FAST SWITCHES
+XFN1 out fast_b ctop vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm is far below R, small charge
+XFP1 out fast ctop vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the top of the out range
+XFN2 boot fast ctop vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long against leakage from ctop while boot is clamped to vss
+XFP2 boot fast_b ctop vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XFN2
+XFD1 fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ driver
+XFD2 fast_b fast vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ driver
 
 * WIRE LOAD
 Cw_res1 res1 vss 2f
@@ -36,4 +46,6 @@ Cw_res_end res_end vss 2f
 Cw_hold_b hold_b vss 2f
 Cw_clear_b clear_b vss 2f
 Cw_clear_on clear_on vss 2f
+Cw_ctop ctop vss 5f
+Cw_fast_b fast_b vss 2f
 .ends

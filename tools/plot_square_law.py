@@ -23,7 +23,7 @@ for folder in map(Path, sys.argv[1:]):
     gain, _ = square_law_fit(amplitude / 1000, output)
     law.loglog(amplitude, 1000 * output, "o-", label=folder.name, markersize=3)
     error.plot(amplitude, 100 * (output - gain * (amplitude / 1000) ** 2) / output[-1], "o-", markersize=3)
-law.set(xlabel="tone, mV peak differential", ylabel="V(out) - V(outref), mV", title="1 MHz output, schematic")
+law.set(xlabel="tone, mV peak differential", ylabel="V(out) - V(outref), mV", title="1 MHz output, extracted fg_core")
 error.set(xlabel="tone, mV peak differential", ylabel="% of full scale", title="deviation from fitted c A^2")
 law.legend(fontsize=7)
 law.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())

@@ -9,7 +9,7 @@ Voutref outref 0 0.3
 Iout 0 out PWL(0 0 2u 0 2.0002u 1u 40u 1u 40.0002u 0)
 Vhold hold 0 PWL(0 0 40u 0 40.0002u {vdd} 45u {vdd} 45.0002u 0)
 
-Xaverager out outref 0 hold 0 vdd averager
+Xaverager out outref out 0 vdd hold 0 0 averager
 
 .save v(out) v(outref)
 

@@ -17,10 +17,9 @@ Bservo 0 vb I = 20*(2*{ith} + i(Vdr))
 Cservo vb 0 10p
 Rservo vb 0 1e12
 
-* FOLLOWER SINKS AND SR FOLLOWER
+* FOLLOWER SINKS
 Isa sa 0 20u
 Isb sb 0 20u
-XMS vdd vba sr 0 sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Isr sr 0 20u
 
 * DRAIN LOADS
@@ -44,7 +43,7 @@ Rn sn in_n 1k
 
 Xcore vdd 0 in_p in_n vba vb rgb rga sa sb sr dpair dr fg_core
 
-.save i(Vdp) i(Vdr) v(vb) v(vba) v(xcore.fg1) v(xcore.fg2) v(xcore.fgr) v(xcore.fga) v(xcore.fgb)
+.save i(Vdp) i(Vdr) v(vb) v(vba) v(xcore.fg1) v(xcore.fg2) v(xcore.fgr) v(xcore.fga) v(xcore.fgb) v(xcore.fgs)
 
 .control
 tran 2n 12u 0 5n
@@ -55,6 +54,7 @@ meas tran fg2 find v(xcore.fg2) at=2.02u
 meas tran fgr find v(xcore.fgr) at=2.02u
 meas tran fga find v(xcore.fga) at=2.02u
 meas tran fgb find v(xcore.fgb) at=2.02u
+meas tran fgs find v(xcore.fgs) at=2.02u
 meas tran vbrel find v(vb) at=2.02u
 meas tran vbarel find v(vba) at=2.02u
 let fg_step_m1_mv = 1000*(fg1 - vbrel)
@@ -62,14 +62,16 @@ let fg_step_m2_mv = 1000*(fg2 - vbrel)
 let fg_step_mr_mv = 1000*(fgr - vbrel)
 let fg_step_ma_mv = 1000*(fga - vbarel)
 let fg_step_mb_mv = 1000*(fgb - vbarel)
-let steps = vector(5)
+let fg_step_ms_mv = 1000*(fgs - vbarel)
+let steps = vector(6)
 let steps[0] = fg_step_m1_mv
 let steps[1] = fg_step_m2_mv
 let steps[2] = fg_step_mr_mv
 let steps[3] = fg_step_ma_mv
 let steps[4] = fg_step_mb_mv
+let steps[5] = fg_step_ms_mv
 let fg_step_mv = vecmax(abs(steps))
-print fg_step_m1_mv fg_step_m2_mv fg_step_mr_mv fg_step_ma_mv fg_step_mb_mv
+print fg_step_m1_mv fg_step_m2_mv fg_step_mr_mv fg_step_ma_mv fg_step_mb_mv fg_step_ms_mv
 print fg_step_mv
 
 * PAIR CURRENT

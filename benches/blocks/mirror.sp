@@ -24,8 +24,8 @@ Creplica dr 0 50f              $ drain of MR and the servo input
 * BLOCKS
 Xmirror vdd 0 dpair dr dref iout_mirror mirror
 Vsense iout_mirror iout 0
-Xzero vdd 0 iout out az hold zero
-Xaverager out outref 0 hold 0 vdd averager
+Xzero vdd 0 iout out out 0 az hold 0 vdd zero
+Xaverager out outref out 0 vdd hold 0 0 averager
 Ciout iout 0 10f
 
 * TOP OF THE OUTPUT RANGE

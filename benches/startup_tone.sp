@@ -1,0 +1,28 @@
+startup_tone: vdd ramp, a full-scale 10 MHz tone present from before enable, READY time, output at READY against 40 us later, 70 us simulated
+.include $ROOT/benches/harness.inc
+
+.param tramp=5u
+Ven en 0 pwl(0 0 7u 0 7.0002u {vdd})
+Vtest test 0 0
+Vamp_hf amp_hf 0 0.6
+Vamp_lf amp_lf 0 0
+Vdc_bus dc_bus 0 0
+Bcm_pin cm_pin 0 V = v(vdd)/2
+Bcm_bus cm_bus 0 V = v(vdd)/2
+
+.control
+save out outref ready en
+tran 1n 70u 0 2n
+let vo = v(out) - v(outref)
+meas tran ten when v(en)=0.9 rise=1
+meas tran tready when v(ready)=0.9 rise=1
+let ready_us = 1e6*(tready - ten)
+let t1 = tready + 1u
+let t2 = tready + 40u
+let t3 = tready + 41u
+meas tran oready avg vo from=$&tready to=$&t1
+meas tran olater avg vo from=$&t2 to=$&t3
+let settle_pct = 100*(oready - olater)/olater
+print ready_us settle_pct
+.endc
+.end
