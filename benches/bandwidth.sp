@@ -11,7 +11,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref
-tran 1n 160u 0 2n
+tran 1n 160u 0 10n
 let vo = v(out) - v(outref)
 
 * tau is 3.84 us at ss_cold (blk_averager), so every window opens at least 28 us after its step

@@ -11,7 +11,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref
-tran 1n 90u 0 2n
+tran 1n 90u 0 10n
 let vo = v(out) - v(outref)
 meas tran obefore avg vo from=39u to=40u
 meas tran oafter avg vo from=64u to=65u

@@ -11,7 +11,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save ready en
-tran 1n 45u 0 2n
+tran 1n 45u 0 10n
 meas tran ready_low min v(ready) from=22u to=22.5u
 let ready_fell = ready_low lt 0.9
 meas tran treturn when v(en)=0.9 rise=2

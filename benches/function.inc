@@ -11,7 +11,7 @@ Vcm_bus cm_bus 0 0
 
 .control
 save out outref vdd#branch ready
-tran 1n 80u 0 2n
+tran 1n 80u 0 10n
 let vo = v(out) - v(outref)
 meas tran o150 avg vo from=45u to=50u
 meas tran o600 avg vo from=75u to=80u

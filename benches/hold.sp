@@ -19,7 +19,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 .control
 set num_threads=1
 save out outref xdut.hold xdut.precharge xdut.xcore.fg1 xdut.xcore.fg2 xdut.xcore.fgr xdut.xcore.fga xdut.xcore.fgb xdut.xcore.fgs xdut.xzero.a_gate xdut.xzero.b_gate
-tran 1n 220u 0 2n
+tran 1n 220u 0 10n
 let vo = v(out) - v(outref)
 
 * SLOPES AT ZERO INPUT AND FULL SCALE

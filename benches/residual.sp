@@ -11,7 +11,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref ready
-tran 1n 70u 0 2n
+tran 1n 70u 0 10n
 let vo = v(out) - v(outref)
 meas tran ozero avg vo from=40u to=45u
 meas tran ofs avg vo from=65u to=70u

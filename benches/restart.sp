@@ -11,7 +11,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref ready test
-tran 1n 85u 0 2n
+tran 1n 85u 0 10n
 let vo = v(out) - v(outref)
 meas tran tchange when v(test)=0.9 fall=1
 meas tran tready when v(ready)=0.9 rise=2

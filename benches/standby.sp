@@ -11,7 +11,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save vdd#branch ready
-tran 1n 40u 0 2n
+tran 1n 40u 0 10n
 meas tran idd avg i(vdd) from=35u to=40u
 let idd_ua = -1e6*idd
 print idd_ua

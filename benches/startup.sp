@@ -12,7 +12,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref ready en xdut.rst xdut.vb xdut.vba xdut.xcore.fg1 xdut.xcore.fg2 xdut.xcore.fgr xdut.xcore.fga xdut.xcore.fgb xdut.xcore.fgs
-tran 1n 80u 0 2n
+tran 1n 80u 0 10n
 let vo = v(out) - v(outref)
 meas tran ten when v(en)=0.9 rise=1
 meas tran tready when v(ready)=0.9 rise=1

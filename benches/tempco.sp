@@ -11,7 +11,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref
-tran 1n 45u 0 2n
+tran 1n 45u 0 10n
 let vo = v(out) - v(outref)
 meas tran o300 avg vo from=40u to=45u
 * V per V^2 of mean square input

@@ -11,7 +11,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref atout atref ready
-tran 1n 125u 0 2n
+tran 1n 125u 0 10n
 let vtester = v(atout) - v(atref)
 let vo = v(out) - v(outref)
 meas tran o_plus_v avg vtester from=39.8u to=40u

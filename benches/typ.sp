@@ -11,7 +11,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref ready en vdd#branch
-tran 1n 45u 0 2n
+tran 1n 45u 0 10n
 let vo = v(out) - v(outref)
 meas tran ten when v(en)=0.9 rise=1
 meas tran tready when v(ready)=0.9 rise=1

@@ -192,3 +192,43 @@ Hold at ff_hot with a full-scale tone (open)
    the simulator's charge error above), the 1 MHz tone, and the shorter period. The gates droop alike
    at ff_hot (0.84 mV per period at zero input), so the full-scale drift there is not the common droop;
    its cause is not found yet, and both rows stay open.
+
+Fast mode short at ss_cold: T-gates dead at mid-rail
+   With a full-scale tone present from before enable, out at READY was 2.6% of full scale short of
+   its settled value at ss_cold (startup_tone, restart). The fast switches were standard-Vt T-gates;
+   out sits near 0.86 V at full scale there, where a DC run at ss, -40 C, 1.6 V put each of them at
+   1.3 to 1.4 MOhm, so ctop trailed boot by 40 mV when fast fell and crept back to out over some
+   40 us. Fix: lvt switches, W = 2/4 um (8 kOhm at L = 0.15/0.35 um on the out side, 12 kOhm at
+   L = 0.5 um on the boot side); the boot side stays long, since it is off with boot clamped to vss,
+   and leaks 0.26 nA at ff, 125 C. Both rows now read -0.32% at ss_cold (signoff sim, schematic).
+
+Whole-detector runs slow under the sequencer's bridges
+   ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device, and
+   the clock's four corners a period are breakpoints, so a run took about 800 time steps per us
+   with a 2 ns maximum step. A clock drawn as a clipped sine had no breakpoints, but d_cosim then
+   printed "time reversal" errors whenever a step after a clock crossing was rejected, which voids
+   the run. Fix: set xtrtol=7 in the sign-off's start-up file, a 10 ns maximum step outside hold,
+   and KLU; the pulse clock stays. The function run at tt took 72 s for 50 us instead of 106 s, and
+   its 150 mV level moved by less than 1% against a run at reltol 1e-5.
+
+Refresh step from the boot copy's switch-on
+   With the boot copy switched on only for fast and PRECHARGE, its two 80 um native input gates on
+   out took charge from the held capacitor each time it started: at tt out dipped 11 mV at the start
+   of PRECHARGE and was still 2.2 mV low when the pass switch closed, so hold read a step of -0.58%.
+   Fix: the boot copy runs whenever en is high (about 10 uA at tt; function reads 113.7 uA against
+   the 140 uA row), so out never sees it start. hold at tt then read +0.24%.
+
+Tracking began with half the pass switch still on
+   track was gated by pass_b, one inverter ahead of pass, so the pass switch's nfet half was still on
+   for about a nanosecond while the first copy began to track, and out fell by 0.5 mV at the refresh
+   entry (waveform of a hold deck with a 30 us period, tt). Fix: track is gated by pass_off, an
+   inverter after pass. hold at ss_hot and ff_hot read the same step with and without it, and it was
+   not run at tt on its own.
+
+Refresh step at 125 C from a tone routed through RESET
+   At ss_hot and ff_hot hold still read -1.38% after the boot copy was fixed. The waveform at ss_hot
+   showed out held within 0.8 mV through the refresh, then settling 4.6 mV lower: the plan routes
+   the inputs through RESET, the full-scale tone drove iout, and the first copy's hold node rose
+   45 mV above its zero, which the 3 us of HOLD and ZERO, at the copy's 1.5 us time constant at
+   ss_hot, did not take back. Fix: a refresh cuts the inputs from its first RESET cycle. The first
+   sequence still routes them through RESET, where the pins' common mode is set up.

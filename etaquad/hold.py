@@ -18,7 +18,7 @@ DECK_PERIOD = 1657  # cycles: READY at 19.35 us, so the refresh enters at 185.05
 STOPPED_PERIOD = 1000000  # cycles, far beyond a record
 RECORD_SEEDS = (11, 12, 13, 14, 15)
 RECORD_TIMES = (100, 1000, 3000)  # us after READY
-RECORD_PARALLEL = 2  # records run side by side in each corner
+RECORD_PARALLEL = 7  # records run side by side in each corner: all seven at ss_hot at once
 CLOCK_US = 0.1
 NODES = ("fg1", "fg2", "fgr", "fga", "fgb", "fgs", "a_gate", "b_gate")
 
@@ -79,7 +79,7 @@ def record_figures(log):
 
 
 def record(folder):
-    """The 3 ms records, two at a time, each on one thread."""
+    """The 3 ms records, RECORD_PARALLEL at a time, each on one thread."""
     cases = {"running": (build_sequencer(folder, product_period()), None),
              "stopped": (build_sequencer(folder, STOPPED_PERIOD, "stopped"), None)}
     if os.environ.get("SIGNOFF_CORNER") == "ss_hot":

@@ -121,7 +121,9 @@ module etaquad_seq #(
 
   // OUTPUTS
   // The inputs return in PRECHARGE, so the pair's current is flowing again when the pass switch closes.
-  wire cut = (state == EQUALIZE) || (state == HOLD) || (state == ZERO);
+  // A refresh cuts them from its first RESET cycle: a tone routed through RESET pulled the first copy's
+  // hold node 45 mV above its zero, more than HOLD and ZERO recover at 125 C.
+  wire cut = (state == EQUALIZE) || (state == HOLD) || (state == ZERO) || (state == RESET && refreshing);
   wire zeroing = (state == RESET) || cut || (state == PRECHARGE);
 
   always_ff @(posedge clk or negedge run_n) begin

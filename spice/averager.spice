@@ -31,10 +31,10 @@ XC3 ctop vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2
 XC4 ctop vss sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2
 
 * FAST SWITCHES
-XFN1 out fast_b ctop vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm is far below R, small charge
-XFP1 out fast ctop vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the top of the out range
-XFN2 boot fast ctop vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long against leakage from ctop while boot is clamped to vss
-XFP2 boot fast_b ctop vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XFN2
+XFN1 out fast_b ctop vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: a standard T-gate of this kind is 1.3 MOhm at 0.86 V at ss, -40 C, 1.6 V
+XFP1 out fast ctop vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt minimum L; 8 kOhm with XFN1 there; out and ctop alike while off
+XFN2 boot fast ctop vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 12 kOhm at ss, -40 C; long: 0.26 nA off at ff, 125 C with boot clamped to vss
+XFP2 boot fast_b ctop vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XFN2
 XFD1 fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ driver
 XFD2 fast_b fast vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ driver
 

@@ -9,7 +9,7 @@ xservo vdd vss dr dref vb nbias servo_amp
 xmirror vdd vss dpair dr dref iout mirror
 xzero vdd vss iout out boot rst az hold_zero precharge en zero
 xavg out outref boot vss vdd hold clear fast averager
-xtbuf vdd vss out outref atout atref boot sel_test fast precharge nbias testbuf
+xtbuf vdd vss out outref atout atref boot sel_test en nbias testbuf
 
 * SEQUENCER
 * The logic runs in Icarus through d_cosim; build/etaquad_seq.vvp comes from make.

@@ -1,12 +1,12 @@
-.subckt testbuf vdd vss out outref atout atref boot sel_test fast precharge nbias
+.subckt testbuf vdd vss out outref atout atref boot sel_test boot_en nbias
 
 * ENABLE LOGIC
 XL1 test_off sel_test vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
 XL2 test_off sel_test vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverter
-XL3 boot_off fast vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor
-XL4 boot_off precharge vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor
-XL5 boot_off precharge nor_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nor, series pfets
-XL6 nor_mid fast vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nor
+* The boot copy runs whenever en is high: its 80 um input gates sit on out, and switching it on at each
+* PRECHARGE kicked the held out down by up to 11 mV and left it 2.2 mV low at tt.
+XL3 boot_off boot_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
+XL4 boot_off boot_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverter
 XL7 boot_on boot_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
 XL8 boot_on boot_off vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverter
 
@@ -142,14 +142,13 @@ XPB2 gn_b boot_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 
 XPB3 vbp_b boot_on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the class AB pfets
 XPB4 vbn_b boot_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the class AB nfets
 XPB5 mir_b boot_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the sinks off
-* The lvt output pfet leaks up to 70 nA at ff, 125 C, which would lift a floating boot towards vdd
-* and leak through the off fast switches into out. The parked output is clamped to vss instead.
+* With en low the lvt output pfet leaks up to 70 nA at ff, 125 C, which would lift a floating boot
+* towards vdd; the parked output is clamped to vss instead.
 XPB6 boot boot_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp, carries only leakage
 
 * WIRE LOAD
 Cw_test_off test_off vss 2f
 Cw_boot_off boot_off vss 2f
-Cw_nor_mid nor_mid vss 2f
 Cw_boot_on boot_on vss 2f
 Cw_pb pb vss 5f
 Cw_pcas pcas vss 5f

@@ -63,13 +63,13 @@ XPO2 iout b_drain po_mid vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.2
 * TRACK CONTROL
 * The logic here uses L = 0.5 um, since a minimum-length pfet leaks about
 * 0.2 uA at ff, 125 C and would break the standby budget with en low.
-* Both copies track while az is high. pass_b gates the rising edge, so
-* tracking starts only after the pass switch has opened and the held out is
-* never loaded.
+* Both copies track while az is high. pass_off gates the rising edge, so
+* tracking starts only after both halves of the pass switch have opened: with
+* pass_b, a step ahead of pass, the nfet half was still on when tracking began.
 XT1 track_b az vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nand pull-up
-XT2 track_b pass_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nand pull-up
+XT2 track_b pass_off vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nand pull-up
 XT3 track_b az nand_low vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-down
-XT4 nand_low pass_b vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-down
+XT4 nand_low pass_off vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pull-down
 XT5 track track_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 XT6 track track_b vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
 
@@ -90,6 +90,8 @@ XD3 pass_b pass_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0
 XD4 pass_b pass_slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
 XD5 pass pass_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 XD6 pass pass_b vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
+XD7 pass_off pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, high once the nfet half is off
+XD8 pass_off pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter
 
 * PASS SWITCH
 XP1 iout pass out vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries under 8 uA, size for charge, not resistance

@@ -26,7 +26,7 @@ Vout out 0 PWL(0 0.525 5u 0.525 {5u+edge} 0.3 7u 0.3 {7u+edge} 0.6 10u 0.6 {10u+
 + 13u 0.3 {13u+edge} 0.75 16u 0.75 {16u+edge} 1.2 19u 1.2 {19u+edge} 0.3 22u 0.3)
 Vsel sel_test 0 PWL(0 0 2u 0 {2u+edge} {vdd} 13u {vdd} {13u+edge} 0)
 Vfast fast 0 PWL(0 0 13u 0 {13u+edge} {vdd})
-Xtb vdd_tb 0 out outref atout atref boot sel_test fast 0 nbias testbuf
+Xtb vdd_tb 0 out outref atout atref boot sel_test fast nbias testbuf
 Cload_out atout 0 20p
 Rload_out atout 0 10Meg
 Cload_ref atref 0 20p
@@ -36,7 +36,7 @@ Cboot boot 0 4.8p
 * PARKED PINS
 * The tester holds atout at 0 V, then at vdd, while every copy is off.
 Vpin pin 0 PWL(0 0 8u 0 {8u+edge} {vdd})
-Xpark vdd 0 out outref pin atref_park boot_park 0 0 0 nbias testbuf
+Xpark vdd 0 out outref pin atref_park boot_park 0 0 nbias testbuf
 Cpark_ref atref_park 0 20p
 Rpark_ref atref_park 0 10Meg
 Cpark_boot boot_park 0 1p
@@ -52,9 +52,9 @@ Vfast_ref fast_ref 0 PWL(0 0 {settle_start} 0 {settle_start+edge} {vdd} {ready} 
 Bin_run 0 out_run I = time > {settle_start} ? {ifs}*(1 - cos(2*pi*20e6*(time - {settle_start}))) : 0
 Bin_ref 0 out_ref I = time > {settle_start} ? {ifs}*(1 - cos(2*pi*20e6*(time - {settle_start}))) : 0
 Xavg_run out_run outref boot_run 0 vdd 0 clear fast_run averager
-Xtb_run vdd 0 out_run outref at_run ar_run boot_run 0 fast_run 0 nbias testbuf
+Xtb_run vdd 0 out_run outref at_run ar_run boot_run 0 vdd nbias testbuf
 Xavg_ref out_ref outref boot_ref 0 vdd 0 clear fast_ref averager
-Xtb_ref vdd 0 out_ref outref at_ref ar_ref boot_ref 0 fast_ref 0 nbias testbuf
+Xtb_ref vdd 0 out_ref outref at_ref ar_ref boot_ref 0 vdd nbias testbuf
 Cat_run at_run 0 20p
 Car_run ar_run 0 20p
 Cat_ref at_ref 0 20p

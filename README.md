@@ -57,10 +57,11 @@ en at every corner. A change of test restarts the sequence at RESET with the new
 asynchronously: a dropout shorter than a clock still drops READY and restarts the sequence.
 
 In normal mode the sequencer refreshes the gates and both copiers every 200 us (REFRESH_PERIOD = 2000 cycles, a
-parameter of etaquad_seq). A refresh runs RESET to ZERO with out held and ready kept high, then PRECHARGE (10
-cycles), in which the boot buffer drives iout to V(out) and the inputs are routed again before the pass switch closes.
-The sequence then returns to READY without SETTLE, 9 us after the refresh began. Test mode has no refresh, since each
-DC point is read within 20 us of its step.
+parameter of etaquad_seq). A refresh runs RESET to ZERO with out held, ready kept high and the inputs cut from its
+first cycle, then PRECHARGE (50 cycles), in which the boot buffer, which runs whenever en is high, drives iout to
+V(out) and the inputs are routed again before the pass switch closes. The sequence then returns to READY without
+SETTLE, 13 us after the refresh began, so out is held for 13 us of every 213. Test mode has no refresh, since each DC
+point is read within 20 us of its step.
 
 Operating notes for the host:
 - While EQUALIZE to ZERO run (4 us), the routed source is shorted by the equalize switch through its own source
