@@ -19,6 +19,10 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 .control
 set num_threads=1
 save out outref xdut.hold xdut.precharge xdut.xcore.fg1 xdut.xcore.fg2 xdut.xcore.fgr xdut.xcore.fga xdut.xcore.fgb xdut.xcore.fgs xdut.xzero.a_gate xdut.xzero.b_gate
+* reltol 1e-5: at 1e-4 the simulator's charge error on the floating gates under a full-scale 10 MHz
+* tone lifts out by about 0.17 mV/us at ff_hot (0.02 mV/us at 1e-5, startup_tone), which would add to
+* the drift and the step that this bench reads.
+option reltol=1e-5
 tran 1n 220u 0 10n
 let vo = v(out) - v(outref)
 

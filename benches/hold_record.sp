@@ -4,7 +4,8 @@ hold_record: zero input for 3 ms after READY with the refresh running or stopped
 
 Ven en 0 pwl(0 0 1u 0 1.0002u {vdd})
 Vtest test 0 0
-Vamp_hf amp_hf 0 pwl(0 0 3.02m 0 3.02001m 0.6)
+* The tone starts 5 us after the last reading window (READY + 3000 us) ends.
+Vamp_hf amp_hf 0 pwl(0 0 3.025m 0 3.02501m 0.6)
 Vamp_lf amp_lf 0 0
 Vdc_bus dc_bus 0 0
 Bcm_pin cm_pin 0 V = v(vdd)/2

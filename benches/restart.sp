@@ -11,6 +11,10 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref ready test
+* reltol 1e-5: at 1e-4 the simulator's charge error on the floating gates under a full-scale 10 MHz
+* tone lifts out by about 0.17 mV/us at ff_hot, which this bench would read as unsettled (a run at 1e-5
+* put it at 0.02 mV/us).
+option reltol=1e-5
 tran 1n 85u 0 10n
 let vo = v(out) - v(outref)
 meas tran tchange when v(test)=0.9 fall=1

@@ -1,4 +1,4 @@
-startup: vdd ramp, enable with zero input, READY time, settling over 30 us after READY, gates against their returns at reset release, then a 600 mV peak 10 MHz tone for full scale, 80 us simulated
+startup: vdd ramp, enable with zero input, READY time, settling over 30 us after READY, gates against their returns at reset release, then a 600 mV peak 10 MHz tone for full scale, 75 us simulated
 .include $ROOT/benches/harness.inc
 
 .param tramp=5u
@@ -12,7 +12,7 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref ready en xdut.rst xdut.vb xdut.vba xdut.xcore.fg1 xdut.xcore.fg2 xdut.xcore.fgr xdut.xcore.fga xdut.xcore.fgb xdut.xcore.fgs
-tran 1n 80u 0 10n
+tran 1n 75u 0 10n
 let vo = v(out) - v(outref)
 meas tran ten when v(en)=0.9 rise=1
 meas tran tready when v(ready)=0.9 rise=1
@@ -55,7 +55,8 @@ let t2 = tready + 30u
 let t3 = tready + 31u
 meas tran oready avg vo from=$&tready to=$&t1
 meas tran olater avg vo from=$&t2 to=$&t3
-meas tran ofs avg vo from=75u to=80u
+* full scale 15 us (3.8 tau at ss_cold) after its step: at most 3% low, which only raises settle_pct
+meas tran ofs avg vo from=72u to=75u
 let settle_pct = 100*(oready - olater)/ofs
 print settle_pct
 .endc

@@ -35,10 +35,88 @@ configuration, so the blocks, benches and options are the same.
      - -40 C
      - high
 
-Status
-------
+Results
+-------
 
-The crossings have not been run to the end yet. One run was started with the target's command at two jobs
-and stopped after about 20 minutes so that the clean-clone CI run had the machine's cores, before any
-bench had printed its figures. No result is recorded here, so no block is known to work or to fail at
-these crossings.
+``make crossings`` ran once to the end on commit 89ade20 (2026-12-24, ``signoff sim tools/crossings.toml``
+with the nine block benches at the four crossings, schematic netlists with the drawn fg_core extracted);
+every run gave its figures. The figures that matter for the design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and figure
+     - ss_cold_high_vdd
+     - ff_hot_low_vdd
+     - ss_hot_passives_low
+     - ff_cold_passives_high
+   * - blk_fg_core exponent
+     - 1.982
+     - 2.049
+     - 2.032
+     - 1.999
+   * - blk_inmux ron_max_ohm
+     - 112
+     - 221
+     - 274
+     - 77
+   * - blk_inmux ipark_pin_ua (parked_pin, at most 1)
+     - 0.000002
+     - 0.090
+     - 0.005
+     - 0.00008
+   * - blk_servo_amp pm_deg_tied / pm_deg_free
+     - 94.8 / 107.3
+     - 84.5 / 88.0
+     - 83.5 / 86.8
+     - 89.2 / 109.2
+   * - blk_mirror margin_top_mv
+     - 235
+     - 165
+     - 178
+     - 222
+   * - blk_averager tau_us
+     - 3.87
+     - 2.68
+     - 2.51
+     - 4.14
+   * - blk_zero hold_err_mv
+     - 9.3
+     - 0.02
+     - 0.19
+     - 8.0
+   * - blk_zero zero_pos_pct / zero_neg_pct (first zero, residual at +3 / -3 sigma)
+     - -5.68 / 0.32
+     - 0.16 / 0.07
+     - 0.14 / 0.09
+     - -5.58 / 0.49
+   * - blk_zero zero_refresh_pos_pct (after one refresh)
+     - 0.40
+     - 0.19
+     - 0.18
+     - 0.60
+   * - blk_testbuf boot_offset_low_mv (boot copy at 0.3 V in)
+     - 11.6
+     - -0.13
+     - 0.09
+     - 17.4
+   * - blk_bias idd_ua
+     - 10.9
+     - 11.0
+     - 10.9
+     - 11.0
+
+Failures
+--------
+
+- Zero block at the two cold crossings with vdd at 1.98 V: with the residual before the zero forced to
+  +3 sigma, the first copy is 9.3 mV (ss) and 8.0 mV (ff) from its final value at the end of ZERO, and the
+  first zero leaves -5.7% and -5.6% of full scale, against the residual row's 2%. One refresh brings it to
+  0.40% and 0.60%. This was measured with ZERO at 20 cycles; ZERO now lasts 35, which was not run at the
+  crossings. Listed in ``signoff/pending`` (crossing-zero-cold).
+- Boot copy at the two cold crossings: its offset is 11.6 and 17.4 mV with out at 0.3 V, against under
+  0.2 mV at the hot crossings. The rows that the boot copy serves (startup_tone, restart, hold) were not run
+  at the crossings. Listed in ``signoff/pending`` (crossing-boot-offset).
+
+No other failure was seen in the figures above; the rest of each bench's printed figures were not read one
+by one. The whole-detector rows were not run at the crossings.

@@ -185,13 +185,13 @@ Boot buffer too slow for a 1 us PRECHARGE
    PRECHARGE lasts 50 cycles, so a refresh takes 13 us with out held.
 
 Hold at ff_hot with a full-scale tone (open)
-   With the refresh every 200 us and the slopes taken at 1 MHz, hold meets its drift at tt (-0.14% of
-   full scale per period), ss_hot (-0.39%) and at zero input at ff_hot (-0.19%), but the full-scale
-   output at ff_hot rises by 5.9% per period, and every corner still steps at the refresh exit (-0.60%
-   at tt, -1.36% at ss_hot, -3.15% at ff_hot). Attempts so far: the 10 MHz tone (2.9% at tt, taken as
-   the simulator's charge error above), the 1 MHz tone, and the shorter period. The gates droop alike
-   at ff_hot (0.84 mV per period at zero input), so the full-scale drift there is not the common droop;
-   its cause is not found yet, and both rows stay open.
+   With the refresh every 200 us and the slopes taken at 1 MHz, hold met its drift at tt and ss_hot
+   but read +5.9% per period at ff_hot at full scale, and every corner stepped at the refresh exit
+   (-0.60% at tt, -1.36% at ss_hot, -3.15% at ff_hot). Attempts: the 10 MHz tone (2.9% at tt, taken
+   as the simulator's charge error above), the 1 MHz tone, and the shorter period. After the faster
+   settings below (xtrtol 7, 10 ns step) and the lvt fast switches the same bench read +0.51% at
+   ff_hot, so most of the 5.9% went with these two changes; which of them did it was not run apart.
+   The step is followed in the entries below.
 
 Fast mode short at ss_cold: T-gates dead at mid-rail
    With a full-scale tone present from before enable, out at READY was 2.6% of full scale short of
@@ -207,9 +207,10 @@ Whole-detector runs slow under the sequencer's bridges
    the clock's four corners a period are breakpoints, so a run took about 800 time steps per us
    with a 2 ns maximum step. A clock drawn as a clipped sine had no breakpoints, but d_cosim then
    printed "time reversal" errors whenever a step after a clock crossing was rejected, which voids
-   the run. Fix: set xtrtol=7 in the sign-off's start-up file, a 10 ns maximum step outside hold,
-   and KLU; the pulse clock stays. The function run at tt took 72 s for 50 us instead of 106 s, and
-   its 150 mV level moved by less than 1% against a run at reltol 1e-5.
+   the run. Fix: set xtrtol=7 in the sign-off's start-up file, a 10 ns maximum step in every
+   whole-detector bench, and KLU; the pulse clock stays. The first 50 us of function at tt took 69 s
+   instead of 106 s (runs side by side, so both under load), its 150 mV level stayed within 0.6% of
+   a run at reltol 1e-5, and hold fell from about 30 minutes a corner to under 4.
 
 Refresh step from the boot copy's switch-on
    With the boot copy switched on only for fast and PRECHARGE, its two 80 um native input gates on
@@ -232,3 +233,29 @@ Refresh step at 125 C from a tone routed through RESET
    45 mV above its zero, which the 3 us of HOLD and ZERO, at the copy's 1.5 us time constant at
    ss_hot, did not take back. Fix: a refresh cuts the inputs from its first RESET cycle. The first
    sequence still routes them through RESET, where the pins' common mode is set up.
+
+Charge error of the simulator read as settling and drift at ff_hot
+   With the faster settings, startup_tone and restart read -1.73% and -2.33% at ff_hot (whole sign-off
+   run). The waveform showed the fast mode working (ctop within 0.1 mV of out when fast fell) and out
+   rising by 0.17 mV/us for the 40 us after READY; the same deck at reltol 1e-5 rose by 0.02 mV/us and
+   read -0.32%. So it is the integration's charge error on the floating gates under a full-scale 10 MHz
+   tone, as in the entry above, which grows at ff, 125 C. Fix: startup_tone, restart and hold run at
+   reltol 1e-5 (option in the deck). hold at ff_hot then read a drift of -0.05% and a step of -0.20%,
+   where it read +0.51% and -0.81% at 1e-4.
+
+hold_record: the 3 ms readings overlapped the full-scale tone
+   The records read out and the gates over 1 us from READY + 3000 us, which ended at 3020.35 us, but
+   the full-scale tone for the last reading of full scale began at 3020 us, so the 3 ms figures of the
+   first make hold run took in the tone's start (the pair's gates split by 9 mV, the residual rose).
+   Fix: the tone begins at 3025 us. The records were not run again after the fix; the 3 ms column of
+   that run is void.
+
+Refresh step at ss_hot: the first zero short of settled
+   After the entries above hold still read -1.35% at ss_hot (reltol 1e-5), and the residual row read
+   +1.65% there. The 3 ms records showed why: with the refresh running the residual at ss_hot fell from
+   1.63% at 0.1 ms to 0.23% at 1 ms, so the zero taken at a refresh was the better one, and the step
+   was the refresh correcting the first zero. The first copy settles from its precharge only in HOLD
+   and ZERO, 3 us at a 1.5 us time constant at ss_hot. Fix: ZERO lasts 35 cycles and SETTLE 85 (60 of
+   them fast), so READY stays 18.3 us after en. A hold deck built with ZERO at 35 read a step of
+   -0.27% and a zero-input output of 1.5 mV (0.43% of full scale) at ss_hot; the whole set of rows
+   with the new lengths comes from the CI run named in the README.

@@ -5,10 +5,10 @@ module etaquad_seq #(
     parameter int RESET_CYCLES     = 40,
     parameter int EQUALIZE_CYCLES  = 10,
     parameter int HOLD_CYCLES      = 10,
-    parameter int ZERO_CYCLES      = 20,
-    parameter int SETTLE_CYCLES    = 100,
+    parameter int ZERO_CYCLES      = 35,   // the first copy settles from its precharge in HOLD and ZERO; 20 left 1.65% at 125 C
+    parameter int SETTLE_CYCLES    = 85,   // 60 of them fast; READY stays 18.3 us after en
     parameter int FAST_CYCLES      = 60,
-    parameter int PRECHARGE_CYCLES = 50,  // the boot buffer slews iout to V(out) from vss
+    parameter int PRECHARGE_CYCLES = 50,  // iout settles to the boot copy of V(out) before the pass switch closes
     parameter int REFRESH_PERIOD   = 2000   // cycles in READY between refreshes, normal mode only
 ) (
     input  logic clk,

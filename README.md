@@ -49,7 +49,7 @@ capacitance and the same diffusion on the gate side, so their leakage droop is c
 
 After en rises, the sequencer starts the bias and servo with the gates tied to their returns (RESET, 40 cycles), cuts
 and shorts the inputs at their common mode (EQUALIZE, 10), releases the gates (HOLD, 10), lets both copiers settle
-(ZERO, 20) and lets the averager settle (SETTLE, 100) before READY. Both copiers track from the start of RESET, from
+(ZERO, 35) and lets the averager settle (SETTLE, 85) before READY. Both copiers track from the start of RESET, from
 hold nodes precharged by a diode replica while rst is high. For the first 60 cycles of SETTLE three of the averager's
 four capacitor units follow out through the boot buffer (fast), so a tone present at enable settles within SETTLE.
 The averager is shorted to outref in OFF and RESET, so each sequence settles from the zero. READY rises 18.3 us after
@@ -60,7 +60,7 @@ In normal mode the sequencer refreshes the gates and both copiers every 200 us (
 parameter of etaquad_seq). A refresh runs RESET to ZERO with out held, ready kept high and the inputs cut from its
 first cycle, then PRECHARGE (50 cycles), in which the boot buffer, which runs whenever en is high, drives iout to
 V(out) and the inputs are routed again before the pass switch closes. The sequence then returns to READY without
-SETTLE, 13 us after the refresh began, so out is held for 13 us of every 213. Test mode has no refresh, since each DC
+SETTLE, 14.5 us after the refresh began, so out is held for 14.5 us of every 214.5. Test mode has no refresh, since each DC
 point is read within 20 us of its step.
 
 Operating notes for the host:
