@@ -48,7 +48,8 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - Switches in the p-substrate, MA and MB with the pair's capacitance, periodic refresh.
      - hold (own rows hold_drift and hold_step at every corner); ``make hold``, 3 ms records at ss_hot
        and ff_hot with the refresh running and stopped and five mismatch seeds at ss_hot
-     - hold yes; the ``make hold`` records are written but have not been run to the end
+     - hold yes; ``make hold`` ran once (README: the 0.1 and 1 ms figures; its 3 ms readings were void
+       and the mended bench was not run again)
    * - R5
      - Full scale grows about 1.6 times from tt to ss, -40 C and compresses the top points against the
        output cascode.
@@ -125,8 +126,8 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - blocker
      - Twin copier: a second copy with the same switch, dummy and capacitor holds the standing current,
        so their common droop cancels; REFRESH resamples both.
-     - hold (hold_drift at every corner; met at zero input everywhere, missed at full scale at ff_hot
-       and listed); blk_zero prints the drift per ms with the residual at +3 and -3 sigma
+     - hold (hold_drift at every corner); blk_zero prints the drift per ms with the residual at +3 and
+       -3 sigma
      - yes
    * - F2
      - At ff, 1.98 V, 125 C the residual was 3.0% of full scale and the exponent 1.63; that corner was
@@ -149,7 +150,7 @@ into the design, and the run that covers it. "Exists" says whether that run is i
        SETTLE is 2.6 tau.
      - major
      - fast: for the first 60 cycles of SETTLE three of the four capacitor units follow out through the
-       boot buffer in testbuf.
+       boot buffer in testbuf, through lvt switches.
      - startup_tone (own row startup_tone) and restart with the tone present across a change of test
        (own row restart_settled), at every corner
      - yes
@@ -214,8 +215,9 @@ into the design, and the run that covers it. "Exists" says whether that run is i
        a step of 0.9% of full scale.
      - minor
      - PRECHARGE: the boot buffer drives iout to V(out) through a switch in zero before the pass switch
-       closes.
-     - hold (step_pct, own row hold_step; missed at every corner and listed)
+       closes. The boot buffer runs whenever en is high, a refresh cuts the inputs from its first RESET
+       cycle, and ZERO lasts 35 cycles (doc/failures.rst).
+     - hold (step_pct, own row hold_step at every corner)
      - yes
    * - F14
      - A standby figure taken as vdd plus ibias counts the host's 10 uA.

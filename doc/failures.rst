@@ -257,5 +257,5 @@ Refresh step at ss_hot: the first zero short of settled
    was the refresh correcting the first zero. The first copy settles from its precharge only in HOLD
    and ZERO, 3 us at a 1.5 us time constant at ss_hot. Fix: ZERO lasts 35 cycles and SETTLE 85 (60 of
    them fast), so READY stays 18.3 us after en. A hold deck built with ZERO at 35 read a step of
-   -0.27% and a zero-input output of 1.5 mV (0.43% of full scale) at ss_hot; the whole set of rows
-   with the new lengths comes from the CI run named in the README.
+   -0.27% and a zero-input output of 1.5 mV (0.43% of full scale) at ss_hot. In the CI run named in
+   the README, with the new lengths, hold_step reads -0.27% and the residual 0.46% at ss_hot.

@@ -64,66 +64,95 @@ SETTLE, 14.5 us after the refresh began, so out is held for 14.5 us of every 214
 point is read within 20 us of its step.
 
 Operating notes for the host:
-- While EQUALIZE to ZERO run (4 us), the routed source is shorted by the equalize switch through its own source
-  resistance, and the inputs float from the pins.
-- A pin or test-bus line may be parked anywhere from 0 V to vdd; a parked pin draws at most 5 nA at 125 C.
+- While EQUALIZE to ZERO run (5.5 us), and in a refresh from its first RESET cycle to ZERO (9.5 us in every 214.5 us
+  of normal mode), the routed source is shorted by the equalize switch through its own source resistance, and the
+  inputs float from the pins.
+- A pin or test-bus line may be parked anywhere from 0 V to vdd; a parked pin draws at most 0.17 uA, at ff, 125 C
+  (row parked_pin).
 
 ## Results
 
-fg_core is drawn (`make layout`), passes Magic's and KLayout's DRC, matches the schematic in netgen, and its
-capacitance-only extraction (436 fF of wiring, 13,601 um2) replaces the schematic in every bench of
-`signoff/etaquad.toml`; the other blocks are schematics with estimated wire loads. The figures below come from the
-clean-clone run of `.ci/run` on commit f6af111 (2026-12-24, `signoff run signoff/etaquad.toml` and `signoff run
-signoff/etaquad_core.toml`), except where a row names another run. That CI run did not finish within the session:
-the rows after twopoint in the table were taken from single `signoff sim signoff/etaquad.toml BENCH --corner CORNER`
-runs on the same netlists while the design was closed, named in the last column. Corners: tt (1.8 V, 27 C), ss_hot
-(1.6 V, 125 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low), ss_cold (1.6 V, -40 C, res and cap high),
-ff_hot (1.98 V, 125 C, res and cap low).
+fg_core is drawn (`make layout`), passes Magic's DRC, matches the schematic in netgen, and its capacitance-only
+extraction replaces the schematic in every bench of `signoff/etaquad.toml`; the other blocks are schematics with
+estimated wire loads, so every row below reads "met on the schematic". The figures come from the clean-clone run of
+`.ci/run` on commit 3cc3b67 (empty HOME, 8 cores): `signoff run signoff/etaquad_core.toml` ended SIGNOFF PASS (exponent
+of the function deck around the extracted core alone 1.904 to 1.957 over the five corners), and `signoff run
+signoff/etaquad.toml` ended SIGNOFF OPEN, with every failing item on `signoff/pending`. Corners: tt (1.8 V, 27 C),
+ss_hot (1.6 V, 125 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low), ss_cold (1.6 V, -40 C, res and cap
+high), ff_hot (1.98 V, 125 C, res and cap low). The runs use reltol 1e-4, gear, KLU, trtol 7 and a 10 ns maximum step;
+startup_tone, restart and hold use reltol 1e-5, since at 1e-4 the simulator's charge error on the floating gates under
+a full-scale 10 MHz tone reads as a drift of out at ff_hot (doc/failures.rst).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Full scale V(out) - V(outref), 600 mV at 10 MHz | >= 400 mV at tt | 423 mV | | | 561 mV | 309 mV | function |
-| Exponent, 150 to 600 mV at 10 MHz | 1.8 to 2.2 | 1.936 | | | 1.914 | 1.995 | function |
-| Exponent around the drawn core alone | 1.8 to 2.2 | 1.840 to 1.995 over the five corners | | | | | core (etaquad_core, SIGNOFF PASS) |
-| Supply current with full scale, vdd and ibias | <= 140 uA at tt | 103.6 uA | | | | 109.2 uA | function |
-| Deviation from the fitted square law, 60 to 600 mV | <= 6% | 1.43% | 1.57% | 1.59% | 2.58% | 0.65% | linearity |
-| Residual at zero input | -2 to 2% | 0.30% | 1.65% | 0.47% | 0.24% | 0.40% | residual |
-| Equivalent input at zero input, 30 samples | -40 to 40 mV at tt | mean 24.0 mV, 3 sigma 3.7 mV | | | | | offset |
-| Two-point prediction of the 10 MHz output at atout - atref | -1 to 1 dB | 0.03 dB | -0.57 dB | | | | twopoint |
-| Servo phase margin, gates tied / released | >= 55 deg | 71.6 / 84.2 | 75.2 / 86.5 | 67.8 / 81.6 | 82.3 / 91.8 | 62.6 / 77.8 | servo (signoff sim, all corners) |
-| READY after enable | <= 20 us | 18.32 us | | | 18.32 us | 18.32 us | startup (signoff sim) |
-| Zero-input output at READY against 30 us later | -1 to 1% | 0.13% | | | 0.10% | 0.18% | startup (signoff sim) |
-| Full-scale tone from before enable: READY against 40 us later | -1 to 1% | -0.22% | | | -2.57% (listed) | | startup_tone (signoff sim) |
-| Test to normal mode with a full-scale tone: READY against 40 us later | -1 to 1% | -0.18% | | | -2.56% (listed) | | restart (signoff sim) |
-| READY again after a 50 ns en dropout | <= 20 us | 18.37 us | | | 18.37 us | 18.37 us | dropout (signoff sim) |
-| Standby current into vdd, ibias removed | <= 1 uA at tt | | | | 0.01 uA | 3.36 uA | standby (signoff sim) |
-| Output drift over one 200 us refresh period | -0.5 to 0.5% | -0.14% | -0.39% | | | 5.94% (listed) | hold (signoff sim) |
-| Output step after a refresh exit | -0.5 to 0.5% | -0.60% (listed) | -1.36% (listed) | | | -3.15% (listed) | hold (signoff sim) |
+| Full scale V(out) - V(outref), 600 mV at 10 MHz | >= 400 mV at tt | 417 mV |  |  |  |  | function |
+| Exponent, 150 to 600 mV at 10 MHz | 1.8 to 2.2 | 1.936 | 1.957 | 1.904 | 1.919 | 1.954 | function |
+| Supply current with full scale, vdd and ibias | <= 140 uA at tt | 113.7 uA |  |  |  |  | function |
+| Deviation from the fitted square law, 60 to 600 mV | <= 6% | 1.43% | 0.83% | 1.59% | 2.26% | 0.65% | linearity |
+| Residual at zero input | -2 to 2% | 0.31% | 0.46% | 0.48% | 0.24% | 0.41% | residual |
+| 10 MHz against 100 kHz output, equal amplitude | -1 to 1 dB at ss_hot, ff_cold |  | -0.39 dB | -0.28 dB |  |  | bandwidth |
+| Two-point prediction of the 10 MHz output at atout - atref | -1 to 1 dB | -0.09 dB | -0.38 dB | -0.04 dB | -0.03 dB | -0.12 dB | twopoint |
+| Servo phase margin, worse of gates tied and released | >= 55 deg | 84.2 deg | 86.5 deg | 81.6 deg | 91.8 deg | 77.8 deg | servo |
+| READY after enable | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | startup |
+| Zero-input output at READY against 30 us later | -1 to 1% | -0.02% | -0.03% | -0.02% | -0.01% | -0.05% | startup |
+| Full-scale tone from before enable: READY against 40 us later | -1 to 1% | -0.04% | -0.32% | -0.02% | -0.22% | -0.35% | startup_tone |
+| Test to normal mode with a full-scale tone: READY against 40 us later | -1 to 1% | -0.04% | -0.35% | -0.01% | -0.22% | -0.35% | restart |
+| READY after a change of test | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | restart |
+| READY falls on a 50 ns en dropout (1 if it fell) | 1 | 1 | 1 | 1 | 1 | 1 | dropout |
+| READY again after a 50 ns en dropout | <= 20 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | dropout |
+| Standby current into vdd, ibias removed | <= 1 uA at tt | 0.01 uA | 0.08 uA | 0.01 uA | 0.01 uA | 3.36 uA | standby |
+| Output drift over one 200 us refresh period | -0.5 to 0.5% | 0.03% | 0.10% | 0.05% | 0.07% | 0.04% | hold |
+| Output step after a refresh exit | -0.5 to 0.5% | -0.15% | -0.27% | -0.14% | -0.26% | -0.21% | hold |
+| Largest current into a parked pin | <= 1 uA | 0.000 uA | 0.005 uA | 0.000 uA | 0.000 uA | 0.167 uA | blk_inmux |
 
-An empty cell was not measured in a finished run this session. The hold rows are on `signoff/pending`: the
-full-scale drift at ff_hot and the step at every corner are missed, with the three attempts in doc/failures.rst.
+The offset row (30 fixed mismatch seeds at tt) reads 29.5 mV at 3 sigma about the mean against 40 mV, and the gain
+change from 0 to 85 C at tt (stretch row tempco) -24.0%. A blank cell is a corner that the row does not
+state. The standby current is stated at tt (row standby); at the other corners it is printed against the same budget
+as the stretch row standby_corners; at ff_hot it reads 3.36 uA, over 1 uA, and which devices draw it was not broken
+down.
+
+The refresh period is 200 us of READY (REFRESH_PERIOD = 2000 cycles); a refresh holds out for 14.5 us, and both hold
+rows (drift over one period, step after a refresh exit) are met at every corner. The records of `make hold` are given
+below.
+
+`make hold` ran once on commit 89ade20, before ZERO was lengthened (signoff sim hold_record at ss_hot and ff_hot,
+zero input, reltol 1e-4). Residual at zero input, % of full scale, at 0.1 and 1 ms after READY:
+
+| Case | ss_hot 0.1 ms | ss_hot 1 ms | ff_hot 0.1 ms | ff_hot 1 ms |
+|---|---|---|---|---|
+| refresh running | 1.63 | 0.23 | 0.37 | 0.36 |
+| refresh stopped | 1.63 | 1.24 | 0.37 | 0.23 |
+| five mismatch seeds, refresh running | 1.38 to 1.82 | 0.14 to 0.30 | | |
+
+With the refresh stopped all six gates droop alike, by 3.3 mV at ss_hot and 4.1 mV at ff_hot in the first ms, and the
+residual stays within 1.3% of full scale: without a refresh the output holds its zero within the residual row's 2%
+for at least 1 ms at both hot corners. With the refresh running the input-side gates (M1, M2, MA, MB) read 9 mV
+(ss_hot) and 15 mV (ff_hot) above their READY level at 1 ms while MR and MS read -0.4 mV; this common shift of the
+input side after a refresh is not explained yet. The 3 ms readings of that run took in the start of the full-scale
+tone and are void; the bench is mended and the records were not run again (`signoff/pending`, hold-records-3ms).
 
 ![Square law at the five corners](doc/square_law.png)
 
-The plot is drawn by `tools/plot_square_law.py` from the linearity runs of the CI run above (extracted fg_core).
+The plot is drawn by `tools/plot_square_law.py` from the linearity runs of an earlier CI run (extracted fg_core),
+before the fast switches, the boot copy and the time-step settings changed; it was not redrawn from the run above.
 The layout is drawn by `tools/plot_layout.py`:
 
 ![fg_core](doc/fg_core_layout.png)
 
-Design-review figures: output cascode margin at 600 mV of 370 mV at ss_cold (linearity, cascode_margin_mv, CI run);
-op-amp tail V_DS - V_DSAT of 181 mV at ss_cold (servo, in_margin_mv). The zero block's own bench (blk_zero, block
-runs) gives an output drift of 0.88 and -0.97% of full scale per ms at ss_hot and 0.41 and -0.85% per ms at ff_hot
-with the residual before the zero at +3 and -3 sigma, from which the refresh period of 200 us was set. The test
-buffer settles 20 pF in 1.6 us at tt and 2.1 us at ss_cold (blk_testbuf), longer than the 1 us budget of the plan,
-and its offset mismatch was estimated (not simulated) at about 6 mV at 3 sigma against a 2 mV budget.
+Design-review figures from the run above: output cascode margin at 600 mV of 369 mV at ss_cold (linearity,
+cascode_margin_mv); op-amp tail V_DS - V_DSAT of 181 mV at ss_cold (servo, in_margin_mv). The test buffer settles 20 pF
+in 1.6 us at tt (blk_testbuf, signoff sim), longer than the 1 us budget of the plan, and its offset mismatch was
+estimated (not simulated) at about 6 mV at 3 sigma against a 2 mV budget. The crossings of the specification's ranges
+(`make crossings`) are recorded in doc/crossings.rst, with two failures of the zero block and the boot copy at -40 C
+and 1.98 V, both on `signoff/pending`.
 
-Not run to the end this session: the 3 ms hold records of `make hold` (started, and stopped so that the CI run had
-the cores) and `make crossings` (doc/crossings.rst). The CI wall time could not be measured, since the clean-clone
-run did not end within the session; from the benches' CPU times it is about 95 to 105 minutes on 8 cores, well over
-the 30-minute aim, and the longest bench is hold (220 us of whole-detector transient, about 30 minutes a corner).
+CI wall time: 1925 s (32 minutes) on 8 cores, over the 30-minute aim. The longest bench is hold (220 us of
+whole-detector transient at reltol 1e-5, 7.5 to 10 minutes a corner). The runs' own times add up to about 29 minutes
+of 8 cores for etaquad and 3 for etaquad_core, so a shorter CI needs fewer or cheaper runs rather than better packing;
+startup_tone, restart and hold at reltol 1e-5 take nearly half of etaquad's.
 
 What is not built yet stands in `signoff/pending`: the Verilog-A model, the sequencer's own bench and flow, the logic
-and model faults, the two hold rows, and startup_tone and restart_settled at ss_cold.
+and model faults, the two crossing failures, and the 3 ms hold records to run again.
 
 ## Use
 
