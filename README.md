@@ -146,10 +146,12 @@ estimated (not simulated) at about 6 mV at 3 sigma against a 2 mV budget. The cr
 (`make crossings`) are recorded in doc/crossings.rst, with two failures of the zero block and the boot copy at -40 C
 and 1.98 V, both on `signoff/pending`.
 
-CI wall time: 1925 s (32 minutes) on 8 cores, over the 30-minute aim. The longest bench is hold (220 us of
-whole-detector transient at reltol 1e-5, 7.5 to 10 minutes a corner). The runs' own times add up to about 29 minutes
-of 8 cores for etaquad and 3 for etaquad_core, so a shorter CI needs fewer or cheaper runs rather than better packing;
-startup_tone, restart and hold at reltol 1e-5 take nearly half of etaquad's.
+CI wall time on 8 cores: 1925 s (32 minutes) for the run above, and 1584 s (26 minutes) for a second clean-clone run
+on commit b60ab04, which changed only documents and gave the same figures; the 30-minute aim is thus met by one run and
+missed by the other. The longest bench is hold (220 us of whole-detector transient at reltol 1e-5, 7.5 to 10 minutes a
+corner in the first run). The runs' own times add up to about 29 minutes of 8 cores for etaquad and 3 for
+etaquad_core in the first run, so a steady margin needs fewer or cheaper runs rather than better packing; startup_tone,
+restart and hold at reltol 1e-5 take nearly half of etaquad's.
 
 What is not built yet stands in `signoff/pending`: the Verilog-A model, the sequencer's own bench and flow, the logic
 and model faults, the two crossing failures, and the 3 ms hold records to run again.
