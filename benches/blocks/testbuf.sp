@@ -25,8 +25,8 @@ Xbias vdd 0 ibias en sink sink sink vba sink nbias bias
 Vout out 0 PWL(0 0.525 5u 0.525 {5u+edge} 0.3 7u 0.3 {7u+edge} 0.6 10u 0.6 {10u+edge} 0.3
 + 13u 0.3 {13u+edge} 0.75 16u 0.75 {16u+edge} 1.2 19u 1.2 {19u+edge} 0.3 22u 0.3)
 Vsel sel_test 0 PWL(0 0 2u 0 {2u+edge} {vdd} 13u {vdd} {13u+edge} 0)
-Vfast fast 0 PWL(0 0 13u 0 {13u+edge} {vdd})
-Xtb vdd_tb 0 out outref atout atref boot sel_test fast nbias testbuf
+Vboot_en boot_en 0 PWL(0 0 13u 0 {13u+edge} {vdd})
+Xtb vdd_tb 0 out outref atout atref boot sel_test boot_en nbias testbuf
 Cload_out atout 0 20p
 Rload_out atout 0 10Meg
 Cload_ref atref 0 20p

@@ -116,7 +116,7 @@ rows (drift over one period, step after a refresh exit) are met at every corner.
 below.
 
 `make hold` ran once on commit 89ade20, before ZERO was lengthened (signoff sim hold_record at ss_hot and ff_hot,
-zero input, reltol 1e-4). Residual at zero input, % of full scale, at 0.1 and 1 ms after READY:
+zero input, reltol 1e-4, schematic blocks around the extracted fg_core). Residual at zero input, % of full scale, at 0.1 and 1 ms after READY:
 
 | Case | ss_hot 0.1 ms | ss_hot 1 ms | ff_hot 0.1 ms | ff_hot 1 ms |
 |---|---|---|---|---|
@@ -141,7 +141,7 @@ The layout is drawn by `tools/plot_layout.py`:
 
 Design-review figures from the run above: output cascode margin at 600 mV of 369 mV at ss_cold (linearity,
 cascode_margin_mv); op-amp tail V_DS - V_DSAT of 181 mV at ss_cold (servo, in_margin_mv). The test buffer settles 20 pF
-in 1.6 us at tt (blk_testbuf, signoff sim), longer than the 1 us budget of the plan, and its offset mismatch was
+in 1.6 us at tt (blk_testbuf, signoff sim, schematic), longer than the 1 us budget of the plan, and its offset mismatch was
 estimated (not simulated) at about 6 mV at 3 sigma against a 2 mV budget. The crossings of the specification's ranges
 (`make crossings`) are recorded in doc/crossings.rst, with two failures of the zero block and the boot copy at -40 C
 and 1.98 V, both on `signoff/pending`.
