@@ -3,7 +3,7 @@ CONFIG := signoff/etaquad.toml
 PYTHON ?= python3
 CORNERS := tt,ss_hot,ff_cold,ss_cold,ff_hot
 
-.PHONY: all build test typ tables inmux-ron cmstep hold crossings layout signoff clean
+.PHONY: all build test typ tables inmux-ron cmstep hold crossings layout flow seqbench signoff clean
 
 all: build
 
@@ -43,11 +43,39 @@ build/gds/fg_core.gds: layout/fg_core.py
 hold: build
 	$(SIGNOFF) sim $(CONFIG) hold_record --corner ss_hot,ff_hot --out build/run-hold
 
+# the sequencer in Icarus around the Verilog-A model, and the Icarus reset test
+seqbench:
+	mkdir -p build/seqbench
+	SIGNOFF_DIR=build/seqbench $(PYTHON) -m etaquad.seqbench
+
 # each block's own bench once at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_hot_passives_low,ff_cold_passives_high
 BLOCK_BENCHES := blk_fg_core blk_rstboost blk_inmux blk_bias blk_servo_amp blk_mirror blk_zero blk_averager blk_testbuf
 crossings: build
 	$(SIGNOFF) sim tools/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/run-crossings
+
+# the sequencer through the stock OpenROAD flow at its slow and fast corners
+flow:
+	flow/run.sh
+
+# test mode at typical: two DC points at atout - atref, the 10 MHz output predicted from them and measured
+testmode: build
+	$(SIGNOFF) sim $(CONFIG) twopoint --corner tt --out build/run-testmode
+
+# the model fitted from block runs at every corner, against the transistors at 300 mV and 10 MHz
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --out build/run-model
+
+# records on the fitted model, too long for CI
+model-linearity:
+	$(PYTHON) -m etaquad.records linearity build/run-model build/records
+
+model-frequency:
+	$(PYTHON) -m etaquad.records frequency build/run-model build/records
+
+model-temperature: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=-40,0,27,85,125 --out build/run-model-temperature
+	$(PYTHON) -m etaquad.records temperature build/run-model-temperature build/records
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

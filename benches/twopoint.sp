@@ -10,13 +10,17 @@ Bcm_pin cm_pin 0 V = v(vdd)/2*pwl(time, 0, 0, 90u, 0, 90.2u, 1, 1, 1)
 Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
-save out outref atout atref ready
+save out outref atout atref ready en
 tran 1n 125u 0 10n
 let vtester = v(atout) - v(atref)
 let vo = v(out) - v(outref)
 meas tran o_plus_v avg vtester from=39.8u to=40u
 meas tran o_minus_v avg vtester from=89.8u to=90u
 meas tran o_tone_v avg vo from=120u to=125u
+meas tran ten when v(en)=0.7 rise=1
+meas tran tready when v(ready)=0.7 rise=1
+let ready_us = 1e6*(tready - ten)
+print ready_us
 let dc_mv = 300
 let tone_mv = 300
 print dc_mv tone_mv
