@@ -158,7 +158,8 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - A low pulse on en shorter than a clock collapsed the bias while READY stayed high.
      - major
      - en low clears the sequencer asynchronously and returns it to OFF.
-     - dropout, a 50 ns dropout after READY (own rows dropout_fell and dropout_ready)
+     - dropout, a 50 ns dropout after READY (own rows dropout_fell and dropout_ready); seqbench's
+       dropout case around the model (row seq_bench), which the planted fault seq_en_synchroniser_only fails
      - yes
    * - F6
      - function read its 150 mV level 5 tau after a 600 to 150 mV step at ss_cold, 4% high.

@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from .runlog import NUMBER, MeasurementError
+from .runlog import NUMBER, MeasurementError, read_text
 
 RUN = Path("sky130hd/etaquad_seq/base")
 CORNERS = ("slow", "fast")
@@ -10,13 +10,7 @@ CHECKS = ("setup", "hold")
 
 
 def read_report(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such report")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise MeasurementError(f"{path}: the report is empty")
-    return text
+    return read_text(path, "report")
 
 
 def last_count(path, text, pattern, what):

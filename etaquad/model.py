@@ -249,13 +249,8 @@ def run_model(folder, osdi, params, temperature, supply, amplitude=0.3, frequenc
 
 # FIT FROM BLOCK RUNS
 
-def fit(folder, temperature):
-    """Runs the blocks at the corner and returns the model's parameters and the detector's outputs."""
-    deck.link_sequencer(folder)
-    runs = {name: deck.write(folder, name, f"benches/model/{name}.sp") for name in ("pair", "averager", "detector")}
-    processes = {name: deck.start(path) for name, path in runs.items()}
-    logs = {name: deck.finish(runs[name], process) for name, process in processes.items()}
-
+def squarer_params(folder, temperature):
+    """The squarer's parameters and the mirror's ratio from the pair run's record."""
     time, columns = read_record(folder / "pair.dat", PAIR_COLUMNS)
     means = level_means(time, columns)
     gate_slope = slope_of(means["diff"], means["fg1"] - means["fg2"])
@@ -265,13 +260,35 @@ def fit(folder, temperature):
     params["kmirror"] = slope_of(means["ipair"] - means["ireplica"], means["iout"])
     if params["kmirror"] <= 0:
         raise MeasurementError(f"the mirror's ratio reads {params['kmirror']:g}, not positive")
+    return params
 
+
+def fit(folder, temperature, runs=("pair", "averager", "detector")):
+    """Runs the blocks at the corner and returns the model's parameters and the detector's output at 300 mV."""
+    deck.link_sequencer(folder)
+    paths = {name: deck.write(folder, name, f"benches/model/{name}.sp") for name in runs}
+    processes = {name: deck.start(path) for name, path in paths.items()}
+    logs = {name: deck.finish(paths[name], process) for name, process in processes.items()}
+
+    params = squarer_params(folder, temperature)
+    if "averager" not in runs:
+        return params, None
     time, columns = read_record(folder / "averager.dat", ("vout",))
     params.update(fit_pole(time, columns["vout"]))
 
     outputs = read_values(logs["detector"], ["ozero_v", "otone_v"])
     params["voffset"] = outputs["ozero_v"][-1]
     return params, outputs["otone_v"][-1]
+
+
+def print_squarer(params):
+    print(f"beta_ua_v2 = {1e6 * params['beta']:.6g}")
+    print(f"k_eq = {params['keq']:.6g}")
+    print(f"n_slope = {params['nslope']:.6g}")
+    print(f"theta_per_v = {params['theta']:.6g}")
+    print(f"vbias_mv = {1e3 * params['vbias']:.6g}")
+    print(f"kmirror = {params['kmirror']:.6g}")
+    print(f"fit_error_pct = {100 * params['fit_error']:.6g}")
 
 
 def agree_db(model_volts, detector_volts):
@@ -282,8 +299,14 @@ def agree_db(model_volts, detector_volts):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    # "pair" runs the pair's block run alone, for the rows on k_eq and the mirror's ratio
+    pair_only = sys.argv[1:] == ["pair"]
     try:
         temperature, supply = corner_lines()
+        if pair_only:
+            params, _ = fit(folder, temperature, runs=("pair",))
+            print_squarer(params)
+            return
         osdi = compile_model(folder)
         params, detector = fit(folder, temperature)
         params.update(temperature=temperature, vdd=supply)
@@ -293,16 +316,10 @@ def main():
         agreement = agree_db(model, detector)
     except MeasurementError as error:
         sys.exit(f"error: {error}")
-    print(f"beta_ua_v2 = {1e6 * params['beta']:.6g}")
-    print(f"k_eq = {params['keq']:.6g}")
-    print(f"n_slope = {params['nslope']:.6g}")
-    print(f"theta_per_v = {params['theta']:.6g}")
-    print(f"vbias_mv = {1e3 * params['vbias']:.6g}")
-    print(f"kmirror = {params['kmirror']:.6g}")
+    print_squarer(params)
     print(f"rout_kohm = {1e-3 * params['rout']:.6g}")
     print(f"voffset_mv = {1e3 * params['voffset']:.6g}")
     print(f"pole_khz = {1e-3 / (2 * math.pi * params['tau']):.6g}")
-    print(f"fit_error_pct = {100 * params['fit_error']:.6g}")
     print(f"detector_mv = {1e3 * detector:.6g}")
     print(f"model_mv = {1e3 * model:.6g}")
     print(f"agree_db = {agreement:.6g}")

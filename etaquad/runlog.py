@@ -10,14 +10,21 @@ class MeasurementError(Exception):
     pass
 
 
+def read_text(path, what="log"):
+    """A log or report's text, which must exist and hold more than white space."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such {what}")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise MeasurementError(f"{path}: the {what} is empty")
+    return text
+
+
 def read_values(path, names):
     """Every value printed as 'name = number' in a bench log, in order, for each of the names."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such log")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise MeasurementError(f"{path}: the log is empty")
+    text = read_text(path)
     found = {name: [] for name in names}
     for number, line in enumerate(text.splitlines(), 1):
         match = re.match(r"\s*(\w+)\s*=\s*(\S*)", line)

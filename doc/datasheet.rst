@@ -1,0 +1,364 @@
+Etaquad datasheet
+=================
+
+Etaquad is a square-law signal-strength detector for the IF strip of a SKY130 receiver. A differential tone of 60 to
+600 mV peak at up to 10 MHz gives a DC level V(out) − V(outref) proportional to the tone's mean square, which the AGC
+loop reads. In test mode a production tester drives two DC points on the analog test bus and predicts the tone
+response from them.
+
+Design
+------
+
+The squarer is a floating-gate differential pair. Two floating-gate source followers (MA, MB) couple each input and
+the bias vba through equal MIM capacitors, so each follower carries about half of its input. The class-B pair M1, M2
+takes one input on its gate and the other follower on its source, so its gate overdrive is k_eq·(V1 − V2) with k_eq
+near 1/2 and only one device conducts for each sign. The pair current is then (β/2)(k_eq(V1 − V2))², with a smooth
+turn-on near zero and some mobility reduction at full scale.
+
+A replica (MR, two unit devices) sits on the source of MS, a floating-gate copy of the followers with both
+capacitors on vba. A two-stage Miller op-amp servos the pair's bias node vb until MR carries twice the reference
+current, so each pair gate sits just above threshold at every corner. A cascode mirror carries the pair's current
+at a ratio of 1/2 into the output node and subtracts the replica's current. A twin current copier stores the
+remaining zero-input current at every enable and every refresh and subtracts it. An RC averager of res_high_po and
+cap_mim_m3_1 with its pole near 50 kHz turns the current into the output voltage.
+
+The floating gates are pseudo-floating: an nfet_01v8 reset switch ties each of the six gates to its return node
+while rst is high, and its off leakage is the only DC path afterwards. All six floating-gate devices have the same
+switch, capacitance and gate-side diffusion, so their leakage droop is common and the servo cancels it. The
+sequencer refreshes the gates and the copiers every 200 µs in normal mode.
+
+.. code-block:: text
+
+    inp,inn ──┐                 ┌──────────── fg_core (drawn) ──────────┐
+    atbp,atbn ┴─ inmux ─ in_p ──┤ MA, MB followers ─ sa, sb              │
+                         in_n ──┤ M1, M2 class-B pair ─ dpair ───────────┼─ mirror ─ iout ─ zero ─ out ─ averager ─ outref
+                                │ MS follower ─ sr, MR replica ─ dr ─────┼─┐
+                                │ 6 reset switches (rgb, rga)           │ │
+                                └───────────────────────────────────────┘ │
+    ibias ─ bias (follower sinks, vba, 2·Ith into dref, nbias)           out, outref ─ testbuf ─ atout, atref, boot
+    servo_amp: dr against dref ─ vb          rstboost: rgb = vb + vdd, rga = vba + vdd while rst is high
+    clk, rst_n, en, test ─ etaquad_seq ─ rst eq az hold hold_zero clear fast precharge sel_norm sel_test ready
+
+Pins
+----
+
+=============  =========  ==============================================================================
+Pin            Direction  Description
+=============  =========  ==============================================================================
+vdd, vss       supply     1.6 to 1.98 V
+inp, inn       in         signal, common mode vdd/2, 60 to 600 mV peak differential, up to 10 MHz
+atbp, atbn     in         analog test bus, routed to the squarer in test mode
+ibias          in         10 µA sourced by the host while en is high, removed by the host while en is low
+out            out        averaged output, read against outref
+outref         in         AGC reference, held by the host at 0.3 V
+atout, atref   out        tester copies of out and outref in test mode, high impedance otherwise;
+                          rated for 20 pF ∥ 10 MΩ each
+clk            in         10 MHz
+rst_n          in         asynchronous reset of the sequencer, active low
+en             in         enable; low powers every bias down and returns the sequencer to OFF at once
+test           in         1 routes the test bus to the squarer
+ready          out        output valid
+=============  =========  ==============================================================================
+
+Operating conditions
+--------------------
+
+===================================  =========================================
+Supply                               1.6 to 1.98 V
+Temperature                          −40 to 125 °C
+Clock                                10 MHz
+Input                                60 to 600 mV peak differential, 100 kHz to 10 MHz, through 1 kΩ a side
+Output load                          outref held at 0.3 V by the host; atout, atref 20 pF ∥ 10 MΩ
+===================================  =========================================
+
+Electrical characteristics
+--------------------------
+
+Corners: tt (1.8 V, 27 °C), ss_hot (1.6 V, 125 °C, res and cap high), ff_cold (1.98 V, −40 °C, res and cap low),
+ss_cold (1.6 V, −40 °C, res and cap high) and ff_hot (1.98 V, 125 °C, res and cap low). Minimum and maximum are over
+the corners that the row states, typical is tt. Full scale is the output at 600 mV peak in the same run.
+
+Sources:
+
+- *extracted core*: fg_core extracted from its layout (capacitance only), the other blocks as schematics with
+  junction areas and estimated wire loads, the sequencer in Icarus through d_cosim;
+- *model*: the Verilog-A model, its parameters fitted at each corner from block runs.
+
+Runs: **CI** is the clean-clone run of `.ci/run` on commit 3cc3b67, whose circuits and row benches are those of this
+release (later commits changed documents, added the model, the sequencer's bench and flow, and printed READY in the
+twopoint bench). **make model** is `make model` on the sources of commit 37067c9 (build/run-model). **make model-***
+are the model records from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 14 12 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Run
+   * - Full scale V(out) − V(outref), 600 mV peak at 10 MHz
+     -
+     - 417 mV
+     -
+     - ≥ 400 mV at tt
+     - extracted core
+     - CI, function
+   * - Exponent of the output law, 150 to 600 mV at 10 MHz
+     - 1.904
+     - 1.936
+     - 1.957
+     - 1.8 to 2.2
+     - extracted core
+     - CI, function
+   * - Exponent, function deck around the extracted fg_core alone
+     - 1.904
+     - 1.936
+     - 1.957
+     - 1.8 to 2.2
+     - extracted core
+     - CI, core
+   * - Deviation from the fitted square law, 60 to 600 mV (7 tones at 1 MHz)
+     - 0.65%
+     - 1.43%
+     - 2.26%
+     - ≤ 6% of full scale
+     - extracted core
+     - CI, linearity
+   * - Deviation from the fitted square law, 60 to 600 mV in 5 mV steps at 1 MHz
+     - 0.29%
+     - 1.52%
+     - 1.84%
+     - (record)
+     - model
+     - make model-linearity
+   * - Residual at zero input
+     - 0.24%
+     - 0.31%
+     - 0.48%
+     - within ±2% of full scale
+     - extracted core
+     - CI, residual
+   * - Equivalent input at zero input, 3σ of 30 fixed mismatch seeds at tt
+     -
+     - 29.5 mV
+     -
+     - ≤ 40 mV
+     - extracted core
+     - CI, offset
+   * - 10 MHz against 100 kHz output, 300 and 600 mV, ss_hot and ff_cold
+     - −0.39 dB
+     -
+     - −0.21 dB
+     - within ±1 dB
+     - extracted core
+     - CI, bandwidth
+   * - 10 MHz prediction from two test-mode DC points at atout − atref
+     - −0.38 dB
+     - −0.09 dB
+     - −0.03 dB
+     - within ±1 dB
+     - extracted core
+     - CI, twopoint
+   * - Supply current, vdd and ibias, full-scale input
+     -
+     - 113.7 µA
+     -
+     - ≤ 140 µA at tt
+     - extracted core
+     - CI, function
+   * - Standby current into vdd, en low, ibias removed
+     - 0.010 µA
+     - 0.014 µA
+     - 3.36 µA (ff_hot)
+     - ≤ 1 µA at tt
+     - extracted core
+     - CI, standby
+   * - Gain change from 0 to 85 °C at tt
+     -
+     - −24.0%
+     -
+     - within ±25% (stretch)
+     - extracted core
+     - CI, tempco
+   * - Servo phase margin, worse of gates tied and released
+     - 62.6°
+     - 71.6°
+     - 82.3°
+     - ≥ 55°
+     - extracted core
+     - CI, servo
+   * - READY after enable
+     - 18.32 µs
+     - 18.32 µs
+     - 18.32 µs
+     - ≤ 20 µs
+     - extracted core
+     - CI, startup
+   * - Output at READY against 30 µs later, zero input
+     - −0.05%
+     - −0.02%
+     - −0.01%
+     - within ±1%
+     - extracted core
+     - CI, startup
+   * - Output at READY against 40 µs later, full-scale tone from before enable
+     - −0.35%
+     - −0.04%
+     - −0.02%
+     - within ±1%
+     - extracted core
+     - CI, startup_tone
+   * - Same, after a change from test to normal mode
+     - −0.35%
+     - −0.04%
+     - −0.02%
+     - within ±1%
+     - extracted core
+     - CI, restart
+   * - READY after a change of test
+     - 18.32 µs
+     - 18.32 µs
+     - 18.32 µs
+     - ≤ 20 µs
+     - extracted core
+     - CI, restart
+   * - READY again after a 50 ns en dropout (READY falls at every corner)
+     - 18.37 µs
+     - 18.37 µs
+     - 18.37 µs
+     - ≤ 20 µs
+     - extracted core
+     - CI, dropout
+   * - Output drift over one 200 µs refresh period
+     - 0.03%
+     - 0.03%
+     - 0.10%
+     - within ±0.5%
+     - extracted core
+     - CI, hold
+   * - Output step after a refresh exit, full-scale tone
+     - −0.27%
+     - −0.15%
+     - −0.14%
+     - within ±0.5%
+     - extracted core
+     - CI, hold
+   * - Largest current into a parked input or test-bus pin
+     - 0.000 µA
+     - 0.000 µA
+     - 0.167 µA
+     - ≤ 1 µA
+     - extracted core
+     - CI, blk_inmux
+   * - Model against transistors, 300 mV peak at 10 MHz
+     - −0.04 dB
+     - 0.05 dB
+     - 0.29 dB
+     - within ±0.5 dB
+     - model and extracted core
+     - make model
+
+Every transistor figure holds the drawn fg_core, the rows that the specification states on the schematic or on
+transistors (offset, twopoint, supply) included. The figures of the core row come from
+`signoff/etaquad_core.toml`, which ended SIGNOFF PASS in the CI run. The model figures are those of `make model`;
+CI runs the same bench at every corner.
+
+Model
+-----
+
+The model (`model/etaquad.va`, compiled with OpenVAF) reads like its equations. For each pair device, with
+w = ±k_eq·vd + vbias and UT the thermal voltage,
+
+.. code-block:: text
+
+    u = 2·n·UT·ln(1 + exp(w / (2·n·UT)))
+    I = (β/2)·u² / (1 + θ·u)
+    iout = kmirror·(I(+) + I(−) − 2·I(vbias))
+    V(out) − V(outref) = rout·iout + voffset, through one pole τ
+
+The routing, equalize, reset, hold, clear and fast controls act on it through smooth levels, so it runs under the
+sequencer. `make model` runs three block runs at each corner and fits each parameter from one of them:
+
+- the pair run (input switches, fg_core, rstboost, bias, servo and mirror, with a DC staircase of V1 − V2 from −600
+  to +600 mV after the gates are released) gives β, the slope factor n, θ and vbias from the pair's current, k_eq
+  from the gate and follower voltages (k_eq = (ΔVG + n·ΔVS)/2 per volt of input), and kmirror from the current at
+  iout;
+- the averager driven by a 1 µA step gives rout and the pole;
+- the whole detector with zero input after READY gives voffset, and the same run with a 300 mV peak 10 MHz tone is
+  the transistor figure that the model is compared with.
+
+=========  =======  =======  =======  =======  =======
+Parameter  tt       ss_hot   ff_cold  ss_cold  ff_hot
+=========  =======  =======  =======  =======  =======
+β, µA/V²   124.0    140.1    120.8    110.2    175.6
+k_eq       0.501    0.495    0.553    0.543    0.504
+n          1.36     1.32     1.65     1.57     1.39
+θ, 1/V     1.64     3.11     1.12     0.97     3.94
+vbias, mV  −13.9    −50.0    −7.1     0.1      −68.8
+kmirror    0.516    0.514    0.518    0.508    0.523
+rout, kΩ   500.0    585.1    428.3    535.2    468.0
+voffset    1.20 mV  1.37 mV  2.30 mV  1.26 mV  1.04 mV
+pole, kHz  49.3     37.5     65.1     41.1     59.5
+agree, dB  0.05     0.29     0.02     0.17     −0.04
+=========  =======  =======  =======  =======  =======
+
+β and θ trade against each other in the fit: at 125 °C the fit puts a larger θ against a larger β, so the pair's
+low-field β is not a physical mobility figure there. The products that set the output (β·k_eq², θ·k_eq, n·UT/k_eq)
+are what the fit determines. The model has no input bandwidth, so its output against frequency is flat within
+0.003 dB from 100 kHz to 50 MHz (`make model-frequency`); the transistors lose 0.2 to 0.4 dB at 10 MHz (bandwidth
+row). From −40 to 125 °C at tt the model's gain at 300 mV falls from 3.23 to 1.81 V/V², 25.4% from 0 to 85 °C, and
+the transistors' output in the same runs lies within 1.5% of it (`make model-temperature`).
+
+.. image:: square_law.png
+
+The dots are the linearity runs on transistors (CI), the lines the model's record in 5 mV steps
+(`make model-linearity`); the right panel is each one's deviation from its own fitted c·A².
+
+.. image:: model_records.png
+
+Test procedure
+--------------
+
+With test high, the sequencer runs the same start-up as in normal mode (gate reset, equalize, hold, zero, settle)
+with the test bus routed to the squarer, and raises READY 18.3 µs after en. The tester then drives +300 mV on the
+test bus, returns to zero for 30 µs, and drives −300 mV, reading atout − atref 20 µs after each step from zero. The
+10 MHz output at 300 mV peak is predicted as (o₊ + o₋)/4, since the mean of the two points cancels a linear term and
+a tone's mean square is half its peak squared. There is no refresh in test mode. `make testmode` runs this sequence
+through the whole detector at tt and prints both DC points, the prediction and the measured 10 MHz output.
+
+Refresh and hold
+----------------
+
+In normal mode the sequencer refreshes the gates and both copiers every 200 µs of READY (REFRESH_PERIOD = 2000
+cycles). A refresh holds out for 14.5 µs, with ready kept high. Over one period the output moves by at most 0.10% of
+full scale, and the step after a refresh exit is at most −0.27% (hold bench, all corners). Without the refresh,
+`make hold` shows the output within the residual row's 2% for at least 1 ms at ss_hot and ff_hot (see the README).
+
+Standby
+-------
+
+With en low and the host's ibias removed, the current into vdd is 0.014 µA at tt and 3.36 µA at ff, 125 °C, over
+the 1 µA budget there.
+
+Sequencer
+---------
+
+The sequencer routes to the digital flow as well: in the stock OpenROAD flow on sky130hd at 10 MHz with a 5% derate
+it routes with no violation, with a worst slack of 0.23 ns at the slow corner and 0.10 ns at the fast corner, both
+on hold (`make flow`; the slow and fast Liberty files are ss at 100 °C, 1.60 V and ff at −40 °C, 1.95 V, the kit's
+nearest to the specification's corners). Its self-checking bench around the model and its Icarus reset test report
+no failure (`make seqbench`).
+
+Not met
+-------
+
+- The standby current at ff, 125 °C is 3.36 µA, over the 1 µA stated at tt.
+- At the crossings of the specification's ranges (`make crossings`), the zero block's first zero at −40 °C and
+  1.98 V with res and cap high leaves −5.7% (ss) and −5.6% (ff) of full scale with the residual before the zero at
+  +3σ, measured with ZERO at 20 cycles, and the boot copy's offset there is 11.6 and 17.4 mV; neither was run again
+  with ZERO at 35 cycles.
+- The test buffer settles 20 pF in 1.6 µs at tt, longer than the 1 µs planned; the twopoint row is met.
