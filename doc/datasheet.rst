@@ -328,15 +328,33 @@ with the test bus routed to the squarer, and raises READY 18.3 µs after en. The
 test bus, returns to zero for 30 µs, and drives −300 mV, reading atout − atref 20 µs after each step from zero. The
 10 MHz output at 300 mV peak is predicted as (o₊ + o₋)/4, since the mean of the two points cancels a linear term and
 a tone's mean square is half its peak squared. There is no refresh in test mode. `make testmode` runs this sequence
-through the whole detector at tt and prints both DC points, the prediction and the measured 10 MHz output.
+through the whole detector at tt and prints both DC points, the prediction and the measured 10 MHz output. In its run
+on the sources of commit 6555e2f (extracted core) READY rose 18.32 µs after en, the DC points read 225.7 mV (+300 mV)
+and 222.9 mV (−300 mV), and they predict 112.2 mV against 111.0 mV measured at 300 mV peak and 10 MHz (−0.09 dB).
 
 Refresh and hold
 ----------------
 
 In normal mode the sequencer refreshes the gates and both copiers every 200 µs of READY (REFRESH_PERIOD = 2000
 cycles). A refresh holds out for 14.5 µs, with ready kept high. Over one period the output moves by at most 0.10% of
-full scale, and the step after a refresh exit is at most −0.27% (hold bench, all corners). Without the refresh,
-`make hold` shows the output within the residual row's 2% for at least 1 ms at ss_hot and ff_hot (see the README).
+full scale, and the step after a refresh exit is at most −0.27% (hold bench, all corners). The 3 ms records of
+`make hold` (sources of commit 6555e2f, extracted core) give the residual at zero input at 0.1, 1 and 3 ms after READY:
+
+============================  ==================  ==================
+Case                          ss_hot              ff_hot
+============================  ==================  ==================
+refresh running               0.45, 0.23, 0.15    0.38, 0.37, 0.21
+refresh stopped               0.44, 0.41, 0.37    0.38, 0.24, 0.22
+five seeds, refresh running   0.41 to 0.47,
+                              0.15 to 0.30,
+                              0.04 to 0.23
+============================  ==================  ==================
+
+(% of full scale). Without the refresh all six gates droop alike, by 9.8 mV (ss_hot) and 12.3 mV (ff_hot) in 3 ms,
+and the output holds its zero within 0.41% of full scale, so the hold time without a refresh is at least 3 ms at both
+hot corners against the residual row's 2%.
+
+.. image:: hold.png
 
 Standby
 -------

@@ -48,8 +48,7 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - Switches in the p-substrate, MA and MB with the pair's capacitance, periodic refresh.
      - hold (own rows hold_drift and hold_step at every corner); ``make hold``, 3 ms records at ss_hot
        and ff_hot with the refresh running and stopped and five mismatch seeds at ss_hot
-     - hold yes; ``make hold`` ran once (README: the 0.1 and 1 ms figures; its 3 ms readings were void
-       and the mended bench was not run again)
+     - yes; ``make hold`` records at 0.1, 1 and 3 ms in the README
    * - R5
      - Full scale grows about 1.6 times from tt to ss, -40 C and compresses the top points against the
        output cascode.

@@ -118,21 +118,27 @@ The refresh period is 200 us of READY (REFRESH_PERIOD = 2000 cycles); a refresh 
 rows (drift over one period, step after a refresh exit) are met at every corner. The records of `make hold` are given
 below.
 
-`make hold` ran once on commit 89ade20, before ZERO was lengthened (signoff sim hold_record at ss_hot and ff_hot,
-zero input, reltol 1e-4, schematic blocks around the extracted fg_core). Residual at zero input, % of full scale, at 0.1 and 1 ms after READY:
+`make hold` ran on the sources of commit 6555e2f, whose circuits and sequencer are those of the CI run above (signoff
+sim hold_record at ss_hot and ff_hot, zero input, reltol 1e-4, schematic blocks around the extracted fg_core).
+Residual at zero input, % of full scale, at 0.1, 1 and 3 ms after READY:
 
-| Case | ss_hot 0.1 ms | ss_hot 1 ms | ff_hot 0.1 ms | ff_hot 1 ms |
-|---|---|---|---|---|
-| refresh running | 1.63 | 0.23 | 0.37 | 0.36 |
-| refresh stopped | 1.63 | 1.24 | 0.37 | 0.23 |
-| five mismatch seeds, refresh running | 1.38 to 1.82 | 0.14 to 0.30 | | |
+| Case | ss_hot 0.1 ms | ss_hot 1 ms | ss_hot 3 ms | ff_hot 0.1 ms | ff_hot 1 ms | ff_hot 3 ms |
+|---|---|---|---|---|---|---|
+| refresh running | 0.45 | 0.23 | 0.15 | 0.38 | 0.37 | 0.21 |
+| refresh stopped | 0.44 | 0.41 | 0.37 | 0.38 | 0.24 | 0.22 |
+| five mismatch seeds, refresh running | 0.41 to 0.47 | 0.15 to 0.30 | 0.04 to 0.23 | | | |
 
-With the refresh stopped all six gates droop alike, by 3.3 mV at ss_hot and 4.1 mV at ff_hot in the first ms, and the
-residual stays within 1.3% of full scale: without a refresh the output holds its zero within the residual row's 2%
-for at least 1 ms at both hot corners. With the refresh running the input-side gates (M1, M2, MA, MB) read 9 mV
-(ss_hot) and 15 mV (ff_hot) above their READY level at 1 ms while MR and MS read -0.4 mV; this common shift of the
-input side after a refresh is not explained yet. The 3 ms readings of that run took in the start of the full-scale
-tone and are void; the bench is mended and the records were not run again (`signoff/pending`, hold-records-3ms).
+With the refresh stopped all six gates droop alike, by 3.3 and 9.8 mV at ss_hot and by 4.1 and 12.3 mV at ff_hot at 1
+and 3 ms (MR within 0.2 mV of M1), and the residual stays within 0.41% of full scale: without a refresh the output
+holds its zero within the residual row's 2% for at least 3 ms at both hot corners. With the refresh running the
+input-side gates (M1, M2, MA, MB) read 9 to 10 mV (ss_hot) and 15 to 16 mV (ff_hot) above their READY level at 1 and 3
+ms, while MR and MS stay within 0.5 mV. The shift is common to both inputs and leaves the residual within 0.45%. Its
+cause was not found by a run; a refresh cuts the inputs from its first RESET cycle, so the gates are sampled against
+input nodes that float for 9.5 us at 125 C, which could account for it.
+
+![Hold records](doc/hold.png)
+
+The plot is drawn by `tools/plot_hold.py` from the records above.
 
 The datasheet is doc/datasheet.rst: design, pins, operating conditions, the electrical table at the five corners
 with each figure's source and run, the model and its parameters, the test procedure, refresh, standby and what is
