@@ -84,10 +84,10 @@ Sources:
   junction areas and estimated wire loads, the sequencer in Icarus through d_cosim;
 - *model*: the Verilog-A model, its parameters fitted at each corner from block runs.
 
-Runs: **CI** is the clean-clone run of `.ci/run` on commit 3cc3b67, whose circuits and row benches are those of this
-release (later commits changed documents, added the model, the sequencer's bench and flow, and printed READY in the
-twopoint bench). **make model** is `make model` on the sources of commit 37067c9 (build/run-model). **make model-***
-are the model records from that run.
+Runs: **CI** is the clean-clone run of `.ci/run` on commit 2aee6a4, in which both sign-off configurations ended
+SIGNOFF PASS; it ran every row below at its corners, the model's agreement included. **make model** is `make model`
+on the sources of commit 37067c9 (build/run-model), whose figures the CI run repeats, and **make model-*** are the
+model records from its parameters.
 
 .. list-table::
    :header-rows: 1
@@ -260,12 +260,12 @@ are the model records from that run.
      - 0.29 dB
      - within ±0.5 dB
      - model and extracted core
-     - make model
+     - CI, model
 
 Every transistor figure holds the drawn fg_core, the rows that the specification states on the schematic or on
 transistors (offset, twopoint, supply) included. The figures of the core row come from
-`signoff/etaquad_core.toml`, which ended SIGNOFF PASS in the CI run. The model figures are those of `make model`;
-CI runs the same bench at every corner.
+`signoff/etaquad_core.toml`, which ended SIGNOFF PASS in the CI run. The model figures of `make model` and of the CI
+run are equal.
 
 Model
 -----
@@ -367,9 +367,10 @@ Sequencer
 
 The sequencer routes to the digital flow as well: in the stock OpenROAD flow on sky130hd at 10 MHz with a 5% derate
 it routes with no violation, with a worst slack of 0.23 ns at the slow corner and 0.10 ns at the fast corner, both
-on hold (`make flow`; the slow and fast Liberty files are ss at 100 °C, 1.60 V and ff at −40 °C, 1.95 V, the kit's
-nearest to the specification's corners). Its self-checking bench around the model and its Icarus reset test report
-no failure (`make seqbench`).
+on hold (CI, bench flow, which `make flow` also runs; the slow and fast Liberty files are ss at 100 °C, 1.60 V and ff
+at −40 °C, 1.95 V, the kit's nearest to the specification's corners). Its self-checking bench around the model and
+its Icarus reset test report no failure (CI, bench seqbench, which `make seqbench` also runs), and the planted logic
+fault (en taken through its synchroniser only) fails that bench.
 
 Not met
 -------

@@ -75,9 +75,10 @@ Operating notes for the host:
 fg_core is drawn (`make layout`), passes Magic's DRC, matches the schematic in netgen, and its capacitance-only
 extraction replaces the schematic in every bench of `signoff/etaquad.toml`; the other blocks are schematics with
 estimated wire loads, so every row below reads "met on the schematic". The figures come from the clean-clone run of
-`.ci/run` on commit 3cc3b67 (empty HOME, 8 cores): `signoff run signoff/etaquad_core.toml` ended SIGNOFF PASS (exponent
-of the function deck around the extracted core alone 1.904 to 1.957 over the five corners), and `signoff run
-signoff/etaquad.toml` ended SIGNOFF OPEN, with every failing item on `signoff/pending`. Corners: tt (1.8 V, 27 C),
+`.ci/run` on commit 2aee6a4 (empty HOME, 8 cores): `signoff run signoff/etaquad_core.toml` ended SIGNOFF PASS (DRC,
+LVS, extraction, the exponent of the function deck around the extracted core alone 1.904 to 1.957 over the five
+corners, and the layout fault caught), and `signoff run signoff/etaquad.toml` ended SIGNOFF PASS (every row met, the
+servo, model and logic faults caught). Corners: tt (1.8 V, 27 C),
 ss_hot (1.6 V, 125 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low), ss_cold (1.6 V, -40 C, res and cap
 high), ff_hot (1.98 V, 125 C, res and cap low). The runs use reltol 1e-4, gear, KLU, trtol 7 and a 10 ns maximum step;
 startup_tone, restart and hold use reltol 1e-5, since at 1e-4 the simulator's charge error on the floating gates under
@@ -104,9 +105,12 @@ a full-scale 10 MHz tone reads as a drift of out at ff_hot (doc/failures.rst).
 | Output drift over one 200 us refresh period | -0.5 to 0.5% | 0.03% | 0.10% | 0.05% | 0.07% | 0.04% | hold |
 | Output step after a refresh exit | -0.5 to 0.5% | -0.15% | -0.27% | -0.14% | -0.26% | -0.21% | hold |
 | Largest current into a parked pin | <= 1 uA | 0.000 uA | 0.005 uA | 0.000 uA | 0.000 uA | 0.167 uA | blk_inmux |
-| Model against transistors, 300 mV peak at 10 MHz (make model, 37067c9) | -0.5 to 0.5 dB | 0.05 dB | 0.29 dB | 0.02 dB | 0.17 dB | -0.04 dB | model |
-| k_eq of the model (make model, 37067c9) | 0.45 to 0.6 | 0.501 | 0.495 | 0.553 | 0.543 | 0.504 | model_pair |
-| Mirror ratio of the model (make model, 37067c9) | 0.45 to 0.55 | 0.516 | 0.514 | 0.518 | 0.508 | 0.523 | model_pair |
+| Model against transistors, 300 mV peak at 10 MHz | -0.5 to 0.5 dB | 0.05 dB | 0.29 dB | 0.02 dB | 0.17 dB | -0.04 dB | model |
+| k_eq of the model | 0.45 to 0.6 | 0.501 | 0.495 | 0.553 | 0.543 | 0.504 | model_pair |
+| Mirror ratio of the model | 0.45 to 0.55 | 0.516 | 0.514 | 0.518 | 0.508 | 0.523 | model_pair |
+| Sequencer bench failures, self-checking run and Icarus reset test | 0 | 0 |  |  |  |  | seqbench |
+| Routing violations of the sequencer, stock OpenROAD flow | 0 | 0 |  |  |  |  | flow |
+| Worst slack at the flow's slow and fast corners, 5% derate | >= 0 ns | 0.231 ns slow, 0.096 ns fast |  |  |  |  | flow |
 
 The offset row (30 fixed mismatch seeds at tt) reads 29.5 mV at 3 sigma about the mean against 40 mV, and the gain
 change from 0 to 85 C at tt (stretch row tempco) -24.0%. A blank cell is a corner that the row does not
@@ -146,8 +150,9 @@ not met.
 
 ![Square law at the five corners](doc/square_law.png)
 
-The dots are the linearity runs on transistors (the CI run above, extracted fg_core), the lines the model's record in
-5 mV steps (`make model-linearity` on the parameters of `make model`, commit 37067c9); the right panel shows each one's
+The dots are the linearity runs on transistors (a clean-clone CI run on commit 3cc3b67, whose figures the run above
+repeats, extracted fg_core), the lines the model's record in 5 mV steps (`make model-linearity` on the parameters of
+`make model`, commit 37067c9, equal to the CI run's); the right panel shows each one's
 deviation from its own fitted c·A². The plot is drawn by `tools/plot_square_law.py`, the layout by
 `tools/plot_layout.py`:
 
@@ -159,6 +164,13 @@ in 1.6 us at tt (blk_testbuf, signoff sim, schematic), longer than the 1 us budg
 estimated (not simulated) at about 6 mV at 3 sigma against a 2 mV budget. The crossings of the specification's ranges
 (`make crossings`) are recorded in doc/crossings.rst, with two failures of the zero block and the boot copy at -40 C
 and 1.98 V, both on `signoff/pending`.
+
+CI wall time on 8 cores: 1812 s (30.2 minutes) for the run above, with 27 minutes of simulation in etaquad's spec
+check; the runs' own times add up to about 13,200 CPU-seconds for etaquad and 340 for etaquad_core. The longest bench
+is hold (220 us of whole-detector transient at reltol 1e-5, 6 to 8.5 minutes a corner). The sign-off starts the
+benches about in the order of their rows, and restart (4 to 5 minutes a corner) started last, so for the last 4
+minutes only its five runs were left; the own rows are now ordered so that hold, startup_tone and restart start
+first. Earlier clean-clone runs of the same benches took 24 to 32 minutes.
 
 What is not met stands in `signoff/pending`: the two crossing failures above.
 
