@@ -112,8 +112,17 @@ Failures
 - Zero block at the two cold crossings with vdd at 1.98 V: with the residual before the zero forced to
   +3 sigma, the first copy is 9.3 mV (ss) and 8.0 mV (ff) from its final value at the end of ZERO, and the
   first zero leaves -5.7% and -5.6% of full scale, against the residual row's 2%. One refresh brings it to
-  0.40% and 0.60%. This was measured with ZERO at 20 cycles; ZERO now lasts 35, which was not run at the
-  crossings. Listed in ``signoff/pending`` (crossing-zero-cold).
+  0.40% and 0.60%. This was measured with ZERO at 20 cycles. blk_zero was run again with ZERO at 35 cycles
+  (its first ZERO now ends at 14.7 us) on commit 6555e2f's circuits, at the two cold crossings and at the
+  sign-off corner ss_cold (``signoff sim tools/crossings.toml blk_zero``): the first zero leaves -5.7% (ss,
+  1.98 V), -6.1% (ff, 1.98 V) and -6.0% (ss_cold, 1.6 V), with the first copy 9.4, 8.7 and 15.1 mV from
+  its final value, so the longer ZERO does not help and the case is not peculiar to the crossings. The
+  first copy's hold node sits at its ZERO level until 18 to 19 us and only then moves to its final value:
+  in this bench the replica diode node dr is still at 1.74 V at 9.2 us and falls at about 0.14 V/us while the bench's
+  110 nA replica source discharges it, so the mirror's subtraction current is still missing when ZERO
+  ends. Whether the whole detector behaves the same at -40 C with the residual at +3 sigma was not run
+  (the residual row runs without mismatch and passes at ss_cold; the offset row's 30 seeds run at tt).
+  Listed in ``signoff/pending`` (zero-first-cold).
 - Boot copy at the two cold crossings: its offset is 11.6 and 17.4 mV with out at 0.3 V, against under
   0.2 mV at the hot crossings. The rows that the boot copy serves (startup_tone, restart, hold) were not run
   at the crossings. Listed in ``signoff/pending`` (crossing-boot-offset).

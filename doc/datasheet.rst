@@ -376,8 +376,8 @@ Not met
 -------
 
 - The standby current at ff, 125 °C is 3.36 µA, over the 1 µA stated at tt.
-- At the crossings of the specification's ranges (`make crossings`), the zero block's first zero at −40 °C and
-  1.98 V with res and cap high leaves −5.7% (ss) and −5.6% (ff) of full scale with the residual before the zero at
-  +3σ, measured with ZERO at 20 cycles, and the boot copy's offset there is 11.6 and 17.4 mV; neither was run again
-  with ZERO at 35 cycles.
+- In the zero block's own bench, with the residual before the zero forced to +3σ, the first zero at −40 °C leaves
+  −6.0% of full scale at ss_cold and −5.7 to −6.1% at the 1.98 V crossings; one refresh brings it to 0.28 to 0.60%.
+  The whole detector was not run at −40 °C with a +3σ residual.
+- At the cold crossings of the specification's ranges (`make crossings`) the boot copy's offset is 11.6 and 17.4 mV.
 - The test buffer settles 20 pF in 1.6 µs at tt, longer than the 1 µs planned; the twopoint row is met.

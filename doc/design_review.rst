@@ -202,7 +202,8 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - Both copies track from the start of RESET, from hold nodes precharged by a diode replica at I0
        while rst is high.
      - blk_zero at ss_cold (hold_err_mv, under 0.5 mV)
-     - yes
+     - yes; with the residual forced to +3 sigma the latest run reads 15.1 mV and a first zero of -6.0% at
+       ss_cold, not met (doc/crossings.rst, ``signoff/pending`` zero-first-cold)
    * - F12
      - 1 ms hold records at five corners would cost 20,000 to 30,000 core-seconds in CI.
      - major

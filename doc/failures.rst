@@ -259,3 +259,11 @@ Refresh step at ss_hot: the first zero short of settled
    them fast), so READY stays 18.3 us after en. A hold deck built with ZERO at 35 read a step of
    -0.27% and a zero-input output of 1.5 mV (0.43% of full scale) at ss_hot. In the CI run named in
    the README, with the new lengths, hold_step reads -0.27% and the residual 0.46% at ss_hot.
+
+Zero block: first zero at -40 C with a +3 sigma residual
+   blk_zero with the replica's current 50 nA low (25 nA at iout, about 3 sigma) leaves -6.0% of full scale
+   after the first zero at ss_cold and -5.7 to -6.1% at the cold 1.98 V crossings, with ZERO at 20 and at
+   35 cycles alike. The first copy's hold node stays at its ZERO level until 18 to 19 us: the replica
+   diode node dr is still at 1.74 V at 9.2 us in this bench and slews down at about 0.14 V/us, so the mirror's
+   subtraction current arrives after ZERO has ended. One refresh brings the residual to 0.28 to 0.60%.
+   Not fixed; the whole detector was not run at -40 C with a +3 sigma residual.

@@ -3,7 +3,7 @@ zero with residuals of both signs, mirror and averager around it, supply ramp, R
 .param ith2=160n               $ pair and replica current at zero input
 .param mismatch=50n            $ replica error, 25 nA at iout (about 3 sigma, 3% of full scale)
 .param ifs=1.8u                $ mean pair current at 600 mV peak, 0.9 uA at iout
-.param zero_end=13.2u          $ end of the first ZERO; the tracking run moves it past 40 us
+.param zero_end=14.7u          $ end of the first ZERO (35 cycles); the tracking run moves it past 40 us
 
 * SUPPLY AND HOST
 * vdd ramps from 0 in 5 us and en follows it; en falls at 445 us for the standby reading.
@@ -15,9 +15,10 @@ Vzero_neg vdd vdd_neg 0         $ supply of the negative-residual zero block alo
 * SEQUENCE
 * Levels are 0 and 1 here and scale with vdd below. The sequencer leaves OFF
 * two clocks after en is up (5.2 us). RESET 5.2 to 9.2 us with rst low in its
-* first cycle, EQUALIZE to 10.2 us, HOLD to 11.2 us, ZERO to 13.2 us. REFRESH
-* enters at 70 us with the same states, PRECHARGE runs from 78 to 79 us, and
-* the pass switch closes again at 79 us.
+* first cycle, EQUALIZE to 10.2 us, HOLD to 11.2 us, ZERO to 14.7 us. REFRESH
+* enters at 70 us, PRECHARGE runs from 78 to 79 us, and the pass switch closes
+* again at 79 us; the refresh keeps the sequencer's earlier timing (ZERO 20
+* cycles, PRECHARGE 10), which is shorter than the present one.
 Ven_l en_l 0 PWL(0 1 445u 1 445.0002u 0)
 Vrst_l rst_l 0 PWL(0 1 5.2u 1 5.2002u 0 5.3u 0 5.3002u 1 10.2u 1 10.2002u 0 70u 0 70.0002u 0 70.1u 0 70.1002u 1 75u 1 75.0002u 0 445u 0 445.0002u 1)
 Vaz_l az_l 0 PWL(0 0 5.2u 0 5.2002u 1 {zero_end} 1 {zero_end+0.2n} 0 70u 0 70.0002u 1 78u 1 78.0002u 0)
@@ -82,10 +83,10 @@ save v(out_pos) v(out_neg) v(outref) i(Vzero_pos) i(Vzero_neg)
 alterparam zero_end=40u
 reset
 tran 10n 40u 0 10n
-meas tran ap_end find v(xzero_pos.a_gate) at=13.19u
-meas tran bp_end find v(xzero_pos.b_gate) at=13.19u
-meas tran an_end find v(xzero_neg.a_gate) at=13.19u
-meas tran bn_end find v(xzero_neg.b_gate) at=13.19u
+meas tran ap_end find v(xzero_pos.a_gate) at=14.69u
+meas tran bp_end find v(xzero_pos.b_gate) at=14.69u
+meas tran an_end find v(xzero_neg.a_gate) at=14.69u
+meas tran bn_end find v(xzero_neg.b_gate) at=14.69u
 meas tran ap_long find v(xzero_pos.a_gate) at=40u
 meas tran bp_long find v(xzero_pos.b_gate) at=40u
 meas tran an_long find v(xzero_neg.a_gate) at=40u
@@ -105,7 +106,7 @@ print hold_err_mv
 destroy all
 
 * SEQUENCE RUN
-alterparam zero_end=13.2u
+alterparam zero_end=14.7u
 reset
 tran 10n 455u 0 50n
 

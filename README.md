@@ -75,7 +75,8 @@ Operating notes for the host:
 fg_core is drawn (`make layout`), passes Magic's DRC, matches the schematic in netgen, and its capacitance-only
 extraction replaces the schematic in every bench of `signoff/etaquad.toml`; the other blocks are schematics with
 estimated wire loads, so every row below reads "met on the schematic". The figures come from the clean-clone run of
-`.ci/run` on commit 2aee6a4 (empty HOME, 8 cores): `signoff run signoff/etaquad_core.toml` ended SIGNOFF PASS (DRC,
+`.ci/run` on commit 2aee6a4 (empty HOME, 8 cores; the run on bc9a4ee repeated every figure): `signoff run
+signoff/etaquad_core.toml` ended SIGNOFF PASS (DRC,
 LVS, extraction, the exponent of the function deck around the extracted core alone 1.904 to 1.957 over the five
 corners, and the layout fault caught), and `signoff run signoff/etaquad.toml` ended SIGNOFF PASS (every row met, the
 servo, model and logic faults caught). Corners: tt (1.8 V, 27 C),
@@ -162,17 +163,23 @@ Design-review figures from the run above: output cascode margin at 600 mV of 369
 cascode_margin_mv); op-amp tail V_DS - V_DSAT of 181 mV at ss_cold (servo, in_margin_mv). The test buffer settles 20 pF
 in 1.6 us at tt (blk_testbuf, signoff sim, schematic), longer than the 1 us budget of the plan, and its offset mismatch was
 estimated (not simulated) at about 6 mV at 3 sigma against a 2 mV budget. The crossings of the specification's ranges
-(`make crossings`) are recorded in doc/crossings.rst, with two failures of the zero block and the boot copy at -40 C
-and 1.98 V, both on `signoff/pending`.
+(`make crossings`) are recorded in doc/crossings.rst, with two failures at -40 C: the zero block's first zero with a
++3 sigma residual (also at the sign-off corner ss_cold in a later run of its bench) and the boot copy's offset, both
+on `signoff/pending`.
 
-CI wall time on 8 cores: 1812 s (30.2 minutes) for the run above, with 27 minutes of simulation in etaquad's spec
-check; the runs' own times add up to about 13,200 CPU-seconds for etaquad and 340 for etaquad_core. The longest bench
-is hold (220 us of whole-detector transient at reltol 1e-5, 6 to 8.5 minutes a corner). The sign-off starts the
-benches about in the order of their rows, and restart (4 to 5 minutes a corner) started last, so for the last 4
-minutes only its five runs were left; the own rows are now ordered so that hold, startup_tone and restart start
-first. Earlier clean-clone runs of the same benches took 24 to 32 minutes.
+CI wall time on 8 cores: 1812 s (30.2 minutes) for the run above, with the runs' own times adding up to about
+13,200 CPU-seconds for etaquad and 340 for etaquad_core. The longest bench is hold (220 us of whole-detector
+transient at reltol 1e-5, 6 to 8.5 minutes a corner). The sign-off starts the benches about in the order of their
+rows, and restart (4 to 5 minutes a corner) started last, so for its last 4 minutes only its five runs were left.
+With the own rows ordered so that hold, startup_tone and restart start first (commit bc9a4ee, same figures), restart
+started 130 s earlier, but the machine ran about 8% slower (14,200 CPU-seconds) and the clean-clone run took 1934 s
+(32.2 minutes). Earlier clean-clone runs of the same benches took 24 to 32 minutes. The 30-minute aim is therefore
+not met steadily: the benches hold about 28 to 30 minutes of 8 cores, and a margin needs cheaper runs, for example
+the hold bench's slopes at reltol 1e-4 with only its refresh at 1e-5 (`signoff/pending`, ci-wall-time).
 
-What is not met stands in `signoff/pending`: the two crossing failures above.
+What is not met stands in `signoff/pending`: the zero block's first zero at -40 C with the residual forced to +3 sigma
+(-6.0% of full scale at ss_cold in blk_zero, doc/crossings.rst), the boot copy's offset at the cold crossings, and
+the CI wall time.
 
 ## Model
 
