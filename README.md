@@ -76,14 +76,13 @@ fg_core is drawn (`make layout`), passes Magic's DRC, matches the schematic in n
 extraction replaces the schematic in every bench of `signoff/etaquad.toml`; the other blocks are schematics with
 estimated wire loads, so every row below reads "met on the schematic". The figures come from the clean-clone run of
 `.ci/run` on commit 2aee6a4 (empty HOME, 8 cores; the run on bc9a4ee repeated every figure): `signoff run
-signoff/etaquad_core.toml` ended SIGNOFF PASS (DRC,
-LVS, extraction, the exponent of the function deck around the extracted core alone 1.904 to 1.957 over the five
-corners, and the layout fault caught), and `signoff run signoff/etaquad.toml` ended SIGNOFF PASS (every row met, the
-servo, model and logic faults caught). Corners: tt (1.8 V, 27 C),
-ss_hot (1.6 V, 125 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low), ss_cold (1.6 V, -40 C, res and cap
-high), ff_hot (1.98 V, 125 C, res and cap low). The runs use reltol 1e-4, gear, KLU, trtol 7 and a 10 ns maximum step;
-startup_tone, restart and hold use reltol 1e-5, since at 1e-4 the simulator's charge error on the floating gates under
-a full-scale 10 MHz tone reads as a drift of out at ff_hot (doc/failures.rst).
+signoff/etaquad_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the exponent of the function deck around the
+extracted core alone 1.904 to 1.957 over the five corners, and the layout fault caught), and `signoff run
+signoff/etaquad.toml` ended SIGNOFF PASS (every row met, the servo, model and logic faults caught). Corners: tt (1.8
+V, 27 C), ss_hot (1.6 V, 125 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low), ss_cold (1.6 V, -40 C,
+res and cap high), ff_hot (1.98 V, 125 C, res and cap low). The runs use reltol 1e-4, gear, KLU, trtol 7 and a 10 ns
+maximum step; startup_tone, restart and hold use reltol 1e-5, since at 1e-4 the simulator's charge error on the
+floating gates under a full-scale 10 MHz tone reads as a drift of out at ff_hot (doc/failures.rst).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
