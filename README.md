@@ -166,15 +166,15 @@ estimated (not simulated) at about 6 mV at 3 sigma against a 2 mV budget. The cr
 +3 sigma residual (also at the sign-off corner ss_cold in a later run of its bench) and the boot copy's offset, both
 on `signoff/pending`.
 
-CI wall time on 8 cores: 1812 s (30.2 minutes) for the run above, with the runs' own times adding up to about
-13,200 CPU-seconds for etaquad and 340 for etaquad_core. The longest bench is hold (220 us of whole-detector
-transient at reltol 1e-5, 6 to 8.5 minutes a corner). The sign-off starts the benches about in the order of their
-rows, and restart (4 to 5 minutes a corner) started last, so for its last 4 minutes only its five runs were left.
-With the own rows ordered so that hold, startup_tone and restart start first (commit bc9a4ee, same figures), restart
-started 130 s earlier, but the machine ran about 8% slower (14,200 CPU-seconds) and the clean-clone run took 1934 s
-(32.2 minutes). Earlier clean-clone runs of the same benches took 24 to 32 minutes. The 30-minute aim is therefore
-not met steadily: the benches hold about 28 to 30 minutes of 8 cores, and a margin needs cheaper runs, for example
-the hold bench's slopes at reltol 1e-4 with only its refresh at 1e-5 (`signoff/pending`, ci-wall-time).
+CI wall time on 8 cores, over three clean-clone runs of the same benches: 1812 s (30.2 minutes) on 2aee6a4, 1934 s
+(32.2 minutes) on bc9a4ee and 1496 s (24.9 minutes) on 5d40363, with the runs' own times adding up to 13,200, 14,200
+and 11,000 CPU-seconds for etaquad (about 340 for etaquad_core): the machine's speed varied by about a third between
+runs. The longest bench is hold (220 us of whole-detector transient at reltol 1e-5, 6 to 8.5 minutes a corner in the
+slowest run). The sign-off starts the benches about in the order of their rows; in the first run restart started
+last and ran alone for its last 4 minutes, so the own rows are now ordered so that hold, startup_tone and restart
+start first, and in the last run the simulation spanned 1453 s against 1370 s of fully packed cores. The 30-minute aim
+is met at this machine's faster speeds and missed at its slower ones (`signoff/pending`, ci-wall-time); a steady
+margin needs cheaper runs.
 
 What is not met stands in `signoff/pending`: the zero block's first zero at -40 C with the residual forced to +3 sigma
 (-6.0% of full scale at ss_cold in blk_zero, doc/crossings.rst), the boot copy's offset at the cold crossings, and
