@@ -185,8 +185,11 @@ def model_card(params, name="etaquad_fit"):
 
 def compile_model(folder):
     target = (folder / "etaquad.osdi").resolve()
-    done = subprocess.run(["openvaf", str(deck.ROOT / "model/etaquad.va"), "-o", str(target)],
-                          capture_output=True, text=True)
+    try:
+        done = subprocess.run(["openvaf", str(deck.ROOT / "model/etaquad.va"), "-o", str(target)],
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasurementError("openvaf is not installed") from None
     if done.returncode != 0 or not target.is_file():
         raise MeasurementError(f"OpenVAF failed: {done.stderr.strip()[-400:]}")
     return target

@@ -5,15 +5,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from .fit import square_law_fit
 from .model import compile_model, run_model
 from .runlog import MeasurementError
 
 AMPLITUDES = tuple(round(0.060 + 0.005 * step, 3) for step in range(109))
 FREQUENCIES = (100e3, 200e3, 500e3, 1e6, 2e6, 5e6, 10e6, 20e6, 50e6)
-TEMPERATURES = (-40, 0, 27, 85, 125)
 WORKERS = 4
 
 

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import deck
+from .model import compile_model
 from .runlog import MeasurementError
 from .sequence import CLOCK_NS, CONTROLS, INPUTS, Stimulus, Timing, expected, refresh, start_up
 
@@ -124,10 +125,6 @@ def build_sequencer(folder, name, timing, sources=()):
     files = [str(deck.ROOT / source) for source in (*sources, "rtl/etaquad_seq.sv")]
     run_tool(["iverilog", "-g2012", *overrides, "-o", str(target), *files], f"iverilog of {name}")
     return target.name
-
-
-def compile_model(folder):
-    run_tool(["openvaf", str(deck.ROOT / "model/etaquad.va"), "-o", str(folder / "etaquad.osdi")], "openvaf")
 
 
 def reset_test(folder):
