@@ -3,7 +3,7 @@ hold: zero input and then a full-scale 1 MHz tone after READY, slopes of out, th
 .include $ROOT/benches/harness.inc
 
 * The slopes are taken with a 1 MHz tone because at 10 MHz the simulator's charge error on the
-* floating gates shows as a drift of out: 45 uV/us at reltol 1e-4 and 21 uV/us at 1e-5 at tt, against a
+* floating gates shows as a drift of out: 45 uV/us at reltol 1e-4 and 21 uV/us at 1e-5 at tt (gear), against a
 * leakage droop that does not depend on the tone's frequency. The refresh is taken with the 10 MHz
 * tone, since out is held at its instantaneous level and the 2 MHz ripple of a 1 MHz tone is 20 mV.
 .param flf=1e6
@@ -19,10 +19,12 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 .control
 set num_threads=1
 save out outref xdut.hold xdut.precharge xdut.xcore.fg1 xdut.xcore.fg2 xdut.xcore.fgr xdut.xcore.fga xdut.xcore.fgb xdut.xcore.fgs xdut.xzero.a_gate xdut.xzero.b_gate
-* reltol 1e-5: at 1e-4 the simulator's charge error on the floating gates under a full-scale 10 MHz
-* tone lifts out by about 0.17 mV/us at ff_hot (0.02 mV/us at 1e-5, startup_tone), which would add to
-* the drift and the step that this bench reads.
-option reltol=1e-5
+* trap at reltol 3e-5: with gear at 1e-4 the simulator's charge error on the floating gates under a
+* full-scale 10 MHz tone lifts out by about 0.17 mV/us at ff_hot (startup_tone), which would add to the
+* drift and the step that this bench reads. Gear at 1e-5 read a drift of 0.104% / 0.037%
+* and a step of -0.272% / -0.207% at ss_hot / ff_hot, trap at 3e-5 0.114% / 0.105% and -0.211% / -0.209%
+* in 40% less time.
+option reltol=3e-5 method=trap
 tran 1n 220u 0 10n
 let vo = v(out) - v(outref)
 

@@ -11,10 +11,11 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref ready test
-* reltol 1e-5: at 1e-4 the simulator's charge error on the floating gates under a full-scale 10 MHz
-* tone lifts out by about 0.17 mV/us at ff_hot, which this bench would read as unsettled (a run at 1e-5
-* put it at 0.02 mV/us).
-option reltol=1e-5
+* trap at reltol 3e-5: with gear at 1e-4 the simulator's charge error on the floating gates under a
+* full-scale 10 MHz tone lifts out by about 0.17 mV/us at ff_hot, which this bench would read as
+* unsettled. At ff_hot restart read -0.35% with gear at 1e-5 and with trap at 3e-5,
+* which takes about half the time; trap at 1e-4 read -4.7%.
+option reltol=3e-5 method=trap
 tran 1n 85u 0 10n
 let vo = v(out) - v(outref)
 meas tran tchange when v(test)=0.9 fall=1

@@ -80,21 +80,21 @@ every run gave its figures. The figures that matter for the design:
      - 2.68
      - 2.51
      - 4.14
-   * - blk_zero hold_err_mv
-     - 9.3
-     - 0.02
-     - 0.19
-     - 8.0
-   * - blk_zero zero_pos_pct / zero_neg_pct (first zero, residual at +3 / -3 sigma)
-     - -5.68 / 0.32
-     - 0.16 / 0.07
-     - 0.14 / 0.09
-     - -5.58 / 0.49
-   * - blk_zero zero_refresh_pos_pct (after one refresh)
-     - 0.40
-     - 0.19
-     - 0.18
-     - 0.60
+   * - blk_zero hold_err_mv (second run, see below)
+     - 0.000
+     - 0.002
+     - 0.005
+     - 0.000
+   * - blk_zero zero_pos_pct / zero_neg_pct (first zero, residual at +3 / -3 sigma, second run)
+     - 0.46 / 0.27
+     - 0.19 / 0.05
+     - 0.18 / 0.04
+     - 0.65 / 0.44
+   * - blk_zero zero_refresh_pos_pct (after one refresh, second run)
+     - 0.46
+     - 0.22
+     - 0.22
+     - 0.66
    * - blk_testbuf boot_offset_low_mv (boot copy at 0.3 V in)
      - 11.6
      - -0.13
@@ -109,23 +109,49 @@ every run gave its figures. The figures that matter for the design:
 Failures
 --------
 
-- Zero block at the two cold crossings with vdd at 1.98 V: with the residual before the zero forced to
-  +3 sigma, the first copy is 9.3 mV (ss) and 8.0 mV (ff) from its final value at the end of ZERO, and the
-  first zero leaves -5.7% and -5.6% of full scale, against the residual row's 2%. One refresh brings it to
-  0.40% and 0.60%. This was measured with ZERO at 20 cycles. blk_zero was run again with ZERO at 35 cycles
-  (its first ZERO now ends at 14.7 us) on commit 6555e2f's circuits, at the two cold crossings and at the
-  sign-off corner ss_cold (``signoff sim tools/crossings.toml blk_zero``): the first zero leaves -5.7% (ss,
-  1.98 V), -6.1% (ff, 1.98 V) and -6.0% (ss_cold, 1.6 V), with the first copy 9.4, 8.7 and 15.1 mV from
-  its final value, so the longer ZERO does not help and the case is not peculiar to the crossings. The
-  first copy's hold node sits at its ZERO level until 18 to 19 us and only then moves to its final value:
-  in this bench the replica diode node dr is still at 1.74 V at 9.2 us and falls at about 0.14 V/us while the bench's
-  110 nA replica source discharges it, so the mirror's subtraction current is still missing when ZERO
-  ends. Whether the whole detector behaves the same at -40 C with the residual at +3 sigma was not run
-  (the residual row runs without mismatch and passes at ss_cold; the offset row's 30 seeds run at tt).
-  Listed in ``signoff/pending`` (zero-first-cold).
+- Zero block at the two cold crossings with vdd at 1.98 V: in the first run, with the residual before
+  the zero forced to +3 sigma, the first copy was 9.3 mV (ss) and 8.0 mV (ff) from its final value at the
+  end of ZERO, and the first zero left -5.7% and -5.6% of full scale, against the residual row's 2%; with
+  ZERO at 35 cycles it was -5.7% and -6.1% there and -6.0% at ss_cold. The cause was the bench: its replica and
+  reference diodes were driven by fixed currents that rose only with the supply, where in the detector
+  the bias block's start-up and the servo pull them to level within about 2.5 us of en (Design
+  failures, "Zero block: first zero at -40 C with a +3 sigma residual"). After the bench was mended,
+  blk_zero ran again at the four crossings (``signoff sim tools/crossings.toml blk_zero``, 2026-12-25);
+  the three blk_zero rows of the table above are that second run. Both hold nodes are within 0.005 mV
+  of their final values at the end of ZERO and the first zero leaves at most 0.65% at every crossing.
+  The whole detector with the same forced residual (zero_skew_high, zero_skew_low) was run at the
+  sign-off corner ss_cold only: 0.33% and 0.17%.
 - Boot copy at the two cold crossings: its offset is 11.6 and 17.4 mV with out at 0.3 V, against under
-  0.2 mV at the hot crossings. The rows that the boot copy serves (startup_tone, restart, hold) were not run
-  at the crossings. Listed in ``signoff/pending`` (crossing-boot-offset).
+  0.2 mV at the hot crossings. The rows that the boot copy serves were then run at those two crossings
+  (``signoff sim tools/crossings.toml startup_tone restart hold``, 2026-12-25, with trap at reltol 3e-5 as
+  in CI), and every one is met:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row (limit)
+       - ss_cold_high_vdd
+       - ff_cold_passives_high
+     * - startup_tone settle_pct (-1 to 1%)
+       - -0.18
+       - -0.52
+     * - restart_settled settle_pct (-1 to 1%)
+       - -0.19
+       - -0.51
+     * - restart_ready (at most 20 us)
+       - 18.32
+       - 18.32
+     * - hold_drift drift_pct (-0.5 to 0.5%)
+       - 0.06
+       - 0.13
+     * - hold_step step_pct (-0.5 to 0.5%)
+       - -0.15
+       - -0.14
+
+  The offset itself is not a row. A first run of these three benches with bypass=1 read hold missed at
+  both crossings; that was the option, not the circuit (Design failures, "CI wall time: what the
+  simulator options can give").
 
 No other failure was seen in the figures above; the rest of each bench's printed figures were not read one
-by one. The whole-detector rows were not run at the crossings.
+by one. Of the whole-detector rows only startup_tone, restart and hold were run at the crossings, and only at
+the two cold ones.

@@ -201,9 +201,10 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - major
      - Both copies track from the start of RESET, from hold nodes precharged by a diode replica at I0
        while rst is high.
-     - blk_zero at ss_cold (hold_err_mv, under 0.5 mV)
-     - yes; with the residual forced to +3 sigma the latest run reads 15.1 mV and a first zero of -6.0% at
-       ss_cold, not met (doc/crossings.rst, ``signoff/pending`` zero-first-cold)
+     - blk_zero at ss_cold (hold_err_mv, under 0.5 mV, residual forced to +3 and -3 sigma); the whole
+       detector with the same forced residual: zero_skew_high and zero_skew_low at ss_cold
+     - yes; blk_zero reads 0.005 mV and the whole detector 0.05 mV at ss_cold (signoff sim, 2026-12-25;
+       Design failures, "Zero block: first zero at -40 C with a +3 sigma residual")
    * - F12
      - 1 ms hold records at five corners would cost 20,000 to 30,000 core-seconds in CI.
      - major

@@ -261,9 +261,39 @@ Refresh step at ss_hot: the first zero short of settled
    the README, with the new lengths, hold_step reads -0.27% and the residual 0.46% at ss_hot.
 
 Zero block: first zero at -40 C with a +3 sigma residual
-   blk_zero with the replica's current 50 nA low (25 nA at iout, about 3 sigma) leaves -6.0% of full scale
+   blk_zero with the replica's current 50 nA low (25 nA at iout, about 3 sigma) left -6.0% of full scale
    after the first zero at ss_cold and -5.7 to -6.1% at the cold 1.98 V crossings, with ZERO at 20 and at
-   35 cycles alike. The first copy's hold node stays at its ZERO level until 18 to 19 us: the replica
-   diode node dr is still at 1.74 V at 9.2 us in this bench and slews down at about 0.14 V/us, so the mirror's
-   subtraction current arrives after ZERO has ended. One refresh brings the residual to 0.28 to 0.60%.
-   Not fixed; the whole detector was not run at -40 C with a +3 sigma residual.
+   35 cycles alike (two attempts). The first copy's hold node stayed at its ZERO level until 18 to 19 us:
+   the replica diode node dr was still at 1.74 V at 9.2 us and slewed down at about 0.14 V/us while the
+   bench's 110 nA source discharged it. Cause, found on the third attempt: the bench, not the copier. In
+   the detector the servo holds dr at dref, and the bias block's start-up and the servo pull dref, dr and
+   dpair to their levels within about 2.5 us of en; the bench drove each diode node from a fixed current
+   that only rose with the supply, and put the error on the replica, which the servo does not let stray.
+   The whole detector with the pair's current 50 nA high and 50 nA low (zero_skew_high, zero_skew_low at
+   ss_cold) leaves 0.33% and 0.17% after the first zero, with both hold nodes within 0.05 mV of their
+   values at 40 us. Fix: blk_zero puts the error on the pair, stands in for the servo with 10 uA/V from
+   dr - dref added to the replica's and the pair's currents, and gives dref 2 uA for the first
+   microsecond of RESET as the bias block's start-up does. It then reads hold_err_mv 0.005 and a first
+   zero of 0.34% / 0.16% at ss_cold, the same as the whole detector, and at most 0.65% at the crossings
+   (Crossings of the specification's ranges, Results); the drift figures at ss_hot and ff_hot moved by under 0.01% per ms.
+CI wall time: what the simulator options can give
+   Clean-clone CI took 1496 to 2159 s on 8 cores, about 16,000 CPU-seconds of benches in the slowest
+   run, nearly half of it in startup_tone, restart and hold (gear at reltol 1e-5, about 1 ns a step
+   under the 10 MHz tone). Runs of the CI decks of 9188dfb with one option changed, restart at ff_hot
+   unless named (settle_pct; seconds of one core):
+
+   - gear 1e-5, as in CI: -0.35%, 377 s. Maximum step 20 ns instead of 10 ns: the same, 365 s.
+     Trap 1e-5: -0.07%, 298 s. Trap 3e-5: -0.35%, 196 s. Trap 1e-4: -4.7%, 146 s. Gear 3e-5: -0.49%,
+     293 s. Gear with trtol 20: -0.09%, 408 s.
+   - bypass=1 on every device: the offset deck (tt, seed 1) ran 29% faster, eq_mv 20.26 to 20.35 mV,
+     and restart with trap 3e-5 read -0.11% in 154 s; but hold with trap 3e-5 read a drift of -1.84%
+     and a step of +1.14% at ff_cold, and -1.75% and +0.59% at ff, -40 C, 1.98 V, res and cap high,
+     where the same run without bypass reads 0.13% and -0.14% (gear 1e-5: 0.10% and -0.14%). Not
+     used.
+   - The clock's four breakpoints a cycle make 85% of the time steps of a quiet run (offset: 19,466
+     accepted steps with the clock, 1,662 with it stopped). 2 ns edges saved 15% there and nothing
+     under a tone, and the plan asks for 200 ps edges. A clock from a B source has no breakpoints and
+     cut the offset deck by 60%, but the sequencer's bridge then takes edges at time points that the
+     simulator may reject, and d_cosim reported "time reversal" 2 to 38 times a run. Not used.
+
+   Fix: startup_tone, restart and hold run with trap at reltol 3e-5.

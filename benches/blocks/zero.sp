@@ -1,7 +1,9 @@
 zero with residuals of both signs, mirror and averager around it, supply ramp, REFRESH and drift, 455 us transient
 * PARAMETERS
 .param ith2=160n               $ pair and replica current at zero input
-.param mismatch=50n            $ replica error, 25 nA at iout (about 3 sigma, 3% of full scale)
+.param mismatch=50n            $ pair error, 25 nA at iout (about 3 sigma, 3% of full scale)
+.param gservo=10u              $ servo stand-in, A/V from dr - dref
+.param istart=2u               $ bias start-up on dref
 .param ifs=1.8u                $ mean pair current at 600 mV peak, 0.9 uA at iout
 .param zero_end=14.7u          $ end of the first ZERO (35 cycles); the tracking run moves it past 40 us
 
@@ -34,12 +36,20 @@ Bpre precharge 0 V = v(vdd)*v(pre_l)
 Bclear clear 0 V = v(vdd)*v(clear_l)
 Bhold hold 0 V = v(vdd)*v(hold_l)
 
-* PAIR CURRENT
-* The pair and replica currents rise with the supply. Full scale is the mean
+* PAIR CURRENT AND SERVO
+* The pair and reference currents rise with the supply, and the residual
+* before the zero is the pair's error. The servo, which holds dr at dref in
+* the detector, stands in as 10 uA/V from dr - dref added to the replica's
+* current and, since MR and the pair share their gates' drive, to the pair's
+* as well. In the detector the bias block's start-up pulls dref to its level
+* within about 1.5 us of en and the servo brings dr and dpair after it
+* (zero_skew at ss_cold), so the reference source adds 2 uA for the first
+* microsecond of RESET. Full scale is the mean
 * pair current of a 600 mV tone, applied as DC from 40 to 100 us. It is cut
 * from EQUALIZE to the end of ZERO in REFRESH, and present through PRECHARGE,
 * so the reading at the exit is the charge of iout and not the mirror's restart.
 Vbias_l bias_l 0 PWL(0 0 5u 1 445u 1 445.0002u 0)
+Vstart_l start_l 0 PWL(0 0 5.2u 0 5.2002u 1 6.2u 1 6.2002u 0)
 Vfs_l fs_l 0 PWL(0 0 40u 0 40.0002u 1 74u 1 74.0002u 0 78u 0 78.0002u 1 100u 1 100.0002u 0)
 
 * BOOT BUFFER
@@ -49,10 +59,10 @@ Rboot_pos boot_pos_src boot_pos 1k
 Bboot_neg boot_neg_src 0 V = v(out_neg)
 Rboot_neg boot_neg_src boot_neg 1k
 
-* POSITIVE RESIDUAL (REPLICA LOW)
-Bpair_pos dpair_pos 0 I = v(bias_l)*{ith2} + v(fs_l)*{ifs}
-Breplica_pos dr_pos 0 I = v(bias_l)*{ith2-mismatch}
-Breference_pos dref_pos 0 I = v(bias_l)*{ith2}
+* POSITIVE RESIDUAL (PAIR HIGH)
+Bpair_pos dpair_pos 0 I = max(v(bias_l)*{ith2+mismatch} + v(fs_l)*{ifs} + {gservo}*(v(dr_pos) - v(dref_pos)), 0)
+Breplica_pos dr_pos 0 I = max(v(bias_l)*{ith2} + {gservo}*(v(dr_pos) - v(dref_pos)), 0)
+Breference_pos dref_pos 0 I = v(bias_l)*{ith2} + v(start_l)*{istart}
 Cpair_pos dpair_pos 0 50f
 Creplica_pos dr_pos 0 50f
 Xmirror_pos vdd 0 dpair_pos dr_pos dref_pos iout_pos mirror
@@ -60,10 +70,10 @@ Xzero_pos vdd_pos 0 iout_pos out_pos boot_pos rst az hold_zero precharge en zero
 Xaverager_pos out_pos outref boot_pos 0 vdd hold clear 0 averager
 Ciout_pos iout_pos 0 10f
 
-* NEGATIVE RESIDUAL (REPLICA HIGH)
-Bpair_neg dpair_neg 0 I = v(bias_l)*{ith2} + v(fs_l)*{ifs}
-Breplica_neg dr_neg 0 I = v(bias_l)*{ith2+mismatch}
-Breference_neg dref_neg 0 I = v(bias_l)*{ith2}
+* NEGATIVE RESIDUAL (PAIR LOW)
+Bpair_neg dpair_neg 0 I = max(v(bias_l)*{ith2-mismatch} + v(fs_l)*{ifs} + {gservo}*(v(dr_neg) - v(dref_neg)), 0)
+Breplica_neg dr_neg 0 I = max(v(bias_l)*{ith2} + {gservo}*(v(dr_neg) - v(dref_neg)), 0)
+Breference_neg dref_neg 0 I = v(bias_l)*{ith2} + v(start_l)*{istart}
 Cpair_neg dpair_neg 0 50f
 Creplica_neg dr_neg 0 50f
 Xmirror_neg vdd 0 dpair_neg dr_neg dref_neg iout_neg mirror
@@ -78,7 +88,7 @@ save v(out_pos) v(out_neg) v(outref) i(Vzero_pos) i(Vzero_neg)
 +
 
 * TRACKING RUN
-* ZERO is held on to 40 us. The hold nodes at 13.19 us, where the sequence
+* ZERO is held on to 40 us. The hold nodes at 14.69 us, where the sequence
 * freezes them, are compared with where they end after 27 us more.
 alterparam zero_end=40u
 reset
