@@ -296,4 +296,6 @@ CI wall time: what the simulator options can give
      cut the offset deck by 60%, but the sequencer's bridge then takes edges at time points that the
      simulator may reject, and d_cosim reported "time reversal" 2 to 38 times a run. Not used.
 
-   Fix: startup_tone, restart and hold run with trap at reltol 3e-5.
+   Fix: startup_tone, restart and hold run with trap at reltol 3e-5. In the clean-clone run on 75fd2ab
+   they took 2,800 CPU-seconds together (7,500 in the run before), their rows were met at every corner,
+   and CI took 1321 s.

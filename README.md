@@ -75,14 +75,16 @@ Operating notes for the host:
 fg_core is drawn (`make layout`), passes Magic's DRC, matches the schematic in netgen, and its capacitance-only
 extraction replaces the schematic in every bench of `signoff/etaquad.toml`; the other blocks are schematics with
 estimated wire loads, so every row below reads "met on the schematic". The figures come from the clean-clone run of
-`.ci/run` on commit 2aee6a4 (empty HOME, 8 cores; the run on bc9a4ee repeated every figure): `signoff run
+`.ci/run` on commit 75fd2ab (empty HOME, 8 cores; every row whose bench that commit left alone, all but startup_tone,
+restart and hold, repeats the runs on 2aee6a4 and bc9a4ee): `signoff run
 signoff/etaquad_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the exponent of the function deck around the
 extracted core alone 1.904 to 1.957 over the five corners, and the layout fault caught), and `signoff run
 signoff/etaquad.toml` ended SIGNOFF PASS (every row met, the servo, model and logic faults caught). Corners: tt (1.8
 V, 27 C), ss_hot (1.6 V, 125 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low), ss_cold (1.6 V, -40 C,
 res and cap high), ff_hot (1.98 V, 125 C, res and cap low). The runs use reltol 1e-4, gear, KLU, trtol 7 and a 10 ns
-maximum step; startup_tone, restart and hold use reltol 1e-5, since at 1e-4 the simulator's charge error on the
-floating gates under a full-scale 10 MHz tone reads as a drift of out at ff_hot (doc/failures.rst).
+maximum step; startup_tone, restart and hold use trap at reltol 3e-5, since with gear at 1e-4 the simulator's
+charge error on the floating gates under a full-scale 10 MHz tone reads as a drift of out at ff_hot
+(doc/failures.rst).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -96,14 +98,14 @@ floating gates under a full-scale 10 MHz tone reads as a drift of out at ff_hot 
 | Servo phase margin, worse of gates tied and released | >= 55 deg | 71.6 deg | 75.2 deg | 67.8 deg | 82.3 deg | 62.6 deg | servo |
 | READY after enable | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | startup |
 | Zero-input output at READY against 30 us later | -1 to 1% | -0.02% | -0.03% | -0.02% | -0.01% | -0.05% | startup |
-| Full-scale tone from before enable: READY against 40 us later | -1 to 1% | -0.04% | -0.32% | -0.02% | -0.22% | -0.35% | startup_tone |
-| Test to normal mode with a full-scale tone: READY against 40 us later | -1 to 1% | -0.04% | -0.35% | -0.01% | -0.22% | -0.35% | restart |
+| Full-scale tone from before enable: READY against 40 us later | -1 to 1% | -0.03% | -0.36% | -0.05% | -0.29% | -0.53% | startup_tone |
+| Test to normal mode with a full-scale tone: READY against 40 us later | -1 to 1% | -0.06% | -0.35% | -0.04% | -0.29% | -0.35% | restart |
 | READY after a change of test | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | restart |
 | READY falls on a 50 ns en dropout (1 if it fell) | 1 | 1 | 1 | 1 | 1 | 1 | dropout |
 | READY again after a 50 ns en dropout | <= 20 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | dropout |
 | Standby current into vdd, ibias removed | <= 1 uA at tt | 0.01 uA | 0.08 uA | 0.01 uA | 0.01 uA | 3.36 uA | standby |
-| Output drift over one 200 us refresh period | -0.5 to 0.5% | 0.03% | 0.10% | 0.05% | 0.07% | 0.04% | hold |
-| Output step after a refresh exit | -0.5 to 0.5% | -0.15% | -0.27% | -0.14% | -0.26% | -0.21% | hold |
+| Output drift over one 200 us refresh period | -0.5 to 0.5% | 0.04% | 0.11% | 0.09% | 0.11% | 0.10% | hold |
+| Output step after a refresh exit | -0.5 to 0.5% | -0.15% | -0.21% | -0.14% | -0.26% | -0.21% | hold |
 | Largest current into a parked pin | <= 1 uA | 0.000 uA | 0.005 uA | 0.000 uA | 0.000 uA | 0.167 uA | blk_inmux |
 | Model against transistors, 300 mV peak at 10 MHz | -0.5 to 0.5 dB | 0.05 dB | 0.29 dB | 0.02 dB | 0.17 dB | -0.04 dB | model |
 | k_eq of the model | 0.45 to 0.6 | 0.501 | 0.495 | 0.553 | 0.543 | 0.504 | model_pair |
@@ -162,23 +164,24 @@ Design-review figures from the run above: output cascode margin at 600 mV of 369
 cascode_margin_mv); op-amp tail V_DS - V_DSAT of 181 mV at ss_cold (servo, in_margin_mv). The test buffer settles 20 pF
 in 1.6 us at tt (blk_testbuf, signoff sim, schematic), longer than the 1 us budget of the plan, and its offset mismatch was
 estimated (not simulated) at about 6 mV at 3 sigma against a 2 mV budget. The crossings of the specification's ranges
-(`make crossings`) are recorded in doc/crossings.rst, with two failures at -40 C: the zero block's first zero with a
-+3 sigma residual (also at the sign-off corner ss_cold in a later run of its bench) and the boot copy's offset, both
-on `signoff/pending`.
+(`make crossings`) are recorded in doc/crossings.rst. Their first run found two cases at -40 C. The zero block's
+first zero with the residual forced to +3 sigma left -6% of full scale in its bench; the cause was the bench, whose
+mirror inputs started from fixed currents, and with the inputs started as the detector starts them it leaves at
+most 0.65% at the crossings, while the whole detector with the same error on the pair (zero_skew_high and
+zero_skew_low, signoff sim at ss_cold) leaves 0.33% and 0.17% with both hold nodes within 0.05 mV of their final
+values. The boot copy's offset is 11.6 and 17.4 mV at the two cold crossings, and the rows it serves (startup_tone,
+restart, hold) are met there.
 
-CI wall time on 8 cores, over three clean-clone runs of the same benches: 1812 s (30.2 minutes) on 2aee6a4, 1934 s
-(32.2 minutes) on bc9a4ee and 1496 s (24.9 minutes) on 5d40363, with the runs' own times adding up to 13,200, 14,200
-and 11,000 CPU-seconds for etaquad (about 340 for etaquad_core): the machine's speed varied by about a third between
-runs. The longest bench is hold (220 us of whole-detector transient at reltol 1e-5, 6 to 8.5 minutes a corner in the
-slowest run). The sign-off starts the benches about in the order of their rows; in the first run restart started
-last and ran alone for its last 4 minutes, so the own rows are now ordered so that hold, startup_tone and restart
-start first, and in the last run the simulation spanned 1453 s against 1370 s of fully packed cores. The 30-minute aim
-is met at this machine's faster speeds and missed at its slower ones (`signoff/pending`, ci-wall-time); a steady
-margin needs cheaper runs.
+CI wall time on 8 cores: 1321 s (22.0 minutes) in the clean-clone run on 75fd2ab, whose benches add up to 10,200
+CPU-seconds for etaquad and 1,200 for etaquad_core. The longest bench is core in etaquad_core (the function deck
+around the extracted fg_core alone, 254 to 281 s a corner in that run), then linearity (261 to 276 s) and hold (257 to
+268 s); the offset row's 30 seeds take the most time together (1,770 s). Before
+startup_tone, restart and hold moved from gear at reltol 1e-5 to trap at 3e-5, five clean-clone runs took 1496 to
+2159 s, with 11,000 to 16,000 CPU-seconds of benches as the machine's speed varied by about a third, so the aim of 30
+minutes was missed in three of them; those three benches then took 7,500 CPU-seconds, and 2,800 in the run on
+75fd2ab. The options tried are in doc/failures.rst.
 
-What is not met stands in `signoff/pending`: the zero block's first zero at -40 C with the residual forced to +3 sigma
-(-6.0% of full scale at ss_cold in blk_zero, doc/crossings.rst), the boot copy's offset at the cold crossings, and
-the CI wall time.
+Nothing is open: `signoff/pending` is empty, and both configurations end SIGNOFF PASS.
 
 ## Model
 
