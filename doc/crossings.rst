@@ -116,15 +116,16 @@ Failures
   reference diodes were driven by fixed currents that rose only with the supply, where in the detector
   the bias block's start-up and the servo pull them to level within about 2.5 us of en (Design
   failures, "Zero block: first zero at -40 C with a +3 sigma residual"). After the bench was mended,
-  blk_zero ran again at the four crossings (``signoff sim tools/crossings.toml blk_zero``, 2026-12-25);
+  blk_zero ran again at the four crossings (``signoff sim tools/crossings.toml blk_zero`` on the sources of
+  commit 75fd2ab, schematic of mirror, zero and averager);
   the three blk_zero rows of the table above are that second run. Both hold nodes are within 0.005 mV
   of their final values at the end of ZERO and the first zero leaves at most 0.65% at every crossing.
-  The whole detector with the same forced residual (zero_skew_high, zero_skew_low) was run at the
-  sign-off corner ss_cold only: 0.33% and 0.17%.
+  The whole detector with the same forced residual (zero_skew_high, zero_skew_low, schematic blocks around
+  the extracted fg_core) was run at the sign-off corner ss_cold only: 0.33% and 0.17%.
 - Boot copy at the two cold crossings: its offset is 11.6 and 17.4 mV with out at 0.3 V, against under
   0.2 mV at the hot crossings. The rows that the boot copy serves were then run at those two crossings
-  (``signoff sim tools/crossings.toml startup_tone restart hold``, 2026-12-25, with trap at reltol 3e-5 as
-  in CI), and every one is met:
+  (``signoff sim tools/crossings.toml startup_tone restart hold`` on the sources of commit 75fd2ab, with trap
+  at reltol 3e-5 as in CI, schematic blocks around the extracted fg_core), and every one is met:
 
   .. list-table::
      :header-rows: 1

@@ -203,7 +203,8 @@ into the design, and the run that covers it. "Exists" says whether that run is i
        while rst is high.
      - blk_zero at ss_cold (hold_err_mv, under 0.5 mV, residual forced to +3 and -3 sigma); the whole
        detector with the same forced residual: zero_skew_high and zero_skew_low at ss_cold
-     - yes; blk_zero reads 0.005 mV and the whole detector 0.05 mV at ss_cold (signoff sim, 2026-12-25;
+     - yes; blk_zero reads 0.005 mV (schematic) and the whole detector 0.05 mV (schematic blocks around the
+       extracted fg_core) at ss_cold (signoff sim on the sources of commit 75fd2ab;
        Design failures, "Zero block: first zero at -40 C with a +3 sigma residual")
    * - F12
      - 1 ms hold records at five corners would cost 20,000 to 30,000 core-seconds in CI.

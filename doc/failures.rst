@@ -276,11 +276,14 @@ Zero block: first zero at -40 C with a +3 sigma residual
    microsecond of RESET as the bias block's start-up does. It then reads hold_err_mv 0.005 and a first
    zero of 0.34% / 0.16% at ss_cold, the same as the whole detector, and at most 0.65% at the crossings
    (Crossings of the specification's ranges, Results); the drift figures at ss_hot and ff_hot moved by under 0.01% per ms.
+   These are signoff sim runs on the sources of commit 75fd2ab: blk_zero on the schematic of mirror, zero
+   and averager, zero_skew on schematic blocks around the extracted fg_core.
+
 CI wall time: what the simulator options can give
    Clean-clone CI took 1496 to 2159 s on 8 cores, about 16,000 CPU-seconds of benches in the slowest
    run, nearly half of it in startup_tone, restart and hold (gear at reltol 1e-5, about 1 ns a step
-   under the 10 MHz tone). Runs of the CI decks of 9188dfb with one option changed, restart at ff_hot
-   unless named (settle_pct; seconds of one core):
+   under the 10 MHz tone). Runs of the CI decks of 9188dfb (schematic blocks around the extracted
+   fg_core) with one option changed, restart at ff_hot unless named (settle_pct; seconds of one core):
 
    - gear 1e-5, as in CI: -0.35%, 377 s. Maximum step 20 ns instead of 10 ns: the same, 365 s.
      Trap 1e-5: -0.07%, 298 s. Trap 3e-5: -0.35%, 196 s. Trap 1e-4: -4.7%, 146 s. Gear 3e-5: -0.49%,

@@ -167,10 +167,11 @@ estimated (not simulated) at about 6 mV at 3 sigma against a 2 mV budget. The cr
 (`make crossings`) are recorded in doc/crossings.rst. Their first run found two cases at -40 C. The zero block's
 first zero with the residual forced to +3 sigma left -6% of full scale in its bench; the cause was the bench, whose
 mirror inputs started from fixed currents, and with the inputs started as the detector starts them it leaves at
-most 0.65% at the crossings, while the whole detector with the same error on the pair (zero_skew_high and
-zero_skew_low, signoff sim at ss_cold) leaves 0.33% and 0.17% with both hold nodes within 0.05 mV of their final
+most 0.65% at the crossings (schematic of mirror, zero and averager), while the whole detector with the same error
+on the pair (zero_skew_high and zero_skew_low, signoff sim at ss_cold on the sources of 75fd2ab, schematic blocks
+around the extracted fg_core) leaves 0.33% and 0.17% with both hold nodes within 0.05 mV of their final
 values. The boot copy's offset is 11.6 and 17.4 mV at the two cold crossings, and the rows it serves (startup_tone,
-restart, hold) are met there.
+restart, hold) are met there (signoff sim on the sources of 75fd2ab, schematic blocks around the extracted fg_core).
 
 CI wall time on 8 cores: 1321 s (22.0 minutes) in the clean-clone run on 75fd2ab, whose benches add up to 10,200
 CPU-seconds for etaquad and 1,200 for etaquad_core. The longest bench is core in etaquad_core (the function deck
