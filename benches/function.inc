@@ -11,6 +11,9 @@ Vcm_bus cm_bus 0 0
 
 .control
 save out outref vdd#branch ready
+* trap at reltol 3e-5: the 10 MHz level moves with the integrator's error, and gear at 1e-4 read it
+* 4.4 mV low at full scale at tt (doc/accuracy.rst)
+option reltol=3e-5 method=trap
 tran 1n 80u 0 10n
 let vo = v(out) - v(outref)
 meas tran o150 avg vo from=45u to=50u

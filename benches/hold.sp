@@ -19,13 +19,11 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 .control
 set num_threads=1
 save out outref xdut.hold xdut.precharge xdut.xcore.fg1 xdut.xcore.fg2 xdut.xcore.fgr xdut.xcore.fga xdut.xcore.fgb xdut.xcore.fgs xdut.xzero.a_gate xdut.xzero.b_gate
-* trap at reltol 3e-5: with gear at 1e-4 the simulator's charge error on the floating gates under a
-* full-scale 10 MHz tone lifts out by about 0.17 mV/us at ff_hot (startup_tone), which would add to the
-* drift and the step that this bench reads. Gear at 1e-5 read a drift of 0.104% / 0.037%
-* and a step of -0.272% / -0.207% at ss_hot / ff_hot, trap at 3e-5 0.114% / 0.105% and -0.211% / -0.209%;
-* in clean-clone CI runs a corner took 552 to 708 s with gear at 1e-5 (9188dfb) and 257 to 268 s with
-* trap at 3e-5 (75fd2ab).
-option reltol=3e-5 method=trap
+* The floating gates keep the Newton error of every step under a full-scale 10 MHz tone, and it
+* grows with reltol, not with the step: trap at 3e-5 read a drift of 0.107% at ss_cold and 1e-5
+* 0.061%. xtrtol 21 keeps the time steps of reltol 3e-5 (doc/accuracy.rst).
+set xtrtol=21
+option reltol=1e-5 method=trap
 tran 1n 220u 0 10n
 let vo = v(out) - v(outref)
 

@@ -1,6 +1,12 @@
-hold_record: zero input for 3 ms after READY with the refresh running or stopped, each gate's droop and the residual at 0.1, 1 and 3 ms, then a 600 mV peak 10 MHz tone for full scale, 3.05 ms simulated
-* Run through etaquad.hold record, which picks the sequencer for each case.
+hold_record: zero input for 3 ms after READY with the refresh running or stopped (stopped also with a pair error of skew), each gate's droop and the residual at 0.1, 1 and 3 ms, then a 600 mV peak 10 MHz tone for full scale, 3.05 ms simulated
+* Run through etaquad.hold record, which picks the sequencer and the skew for each case.
+.param skew=0
 .include $ROOT/benches/harness.inc
+
+* PAIR ERROR
+* As in zero_skew_high and zero_skew_low: a sink on dpair adds skew to the pair's current and
+* rises with en as the pair's bias does.
+Bskew xdut.dpair 0 I = {skew}*min(max(v(en)/{vdd}, 0), 1)
 
 Ven en 0 pwl(0 0 1u 0 1.0002u {vdd})
 Vtest test 0 0

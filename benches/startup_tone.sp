@@ -12,11 +12,11 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref ready en
-* trap at reltol 3e-5: with gear at 1e-4 the simulator's charge error on the floating gates under a
-* full-scale 10 MHz tone lifts out by about 0.17 mV/us at ff_hot, which this bench would read as
-* unsettled. At ff_hot restart read -0.35% with gear at 1e-5 and with trap at 3e-5,
-* which takes about half the time; trap at 1e-4 read -4.7%.
-option reltol=3e-5 method=trap
+* The floating gates keep the Newton error of every step under a full-scale 10 MHz tone, and it
+* grows with reltol, not with the step: trap at 3e-5 read -0.53% at ff_hot and 1e-5 -0.06%.
+* xtrtol 21 keeps the time steps of reltol 3e-5, so the run costs no more (doc/accuracy.rst).
+set xtrtol=21
+option reltol=1e-5 method=trap
 tran 1n 70u 0 10n
 let vo = v(out) - v(outref)
 meas tran ten when v(en)=0.9 rise=1

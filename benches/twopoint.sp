@@ -11,6 +11,9 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref atout atref ready en
+* trap at reltol 3e-5: the 10 MHz level moves with the integrator's error, and gear at 1e-4 read it
+* 0.21 dB low at ss_hot (doc/accuracy.rst)
+option reltol=3e-5 method=trap
 tran 1n 125u 0 10n
 let vtester = v(atout) - v(atref)
 let vo = v(out) - v(outref)

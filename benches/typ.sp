@@ -11,6 +11,9 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
 save out outref ready en vdd#branch
+* trap at reltol 3e-5: the 10 MHz level moves with the integrator's error, and gear at 1e-4 read it
+* 4.4 mV low at full scale at tt (doc/accuracy.rst)
+option reltol=3e-5 method=trap
 tran 1n 45u 0 10n
 let vo = v(out) - v(outref)
 meas tran ten when v(en)=0.9 rise=1

@@ -23,8 +23,10 @@ remaining zero-input current at every enable and every refresh and subtracts it.
 cap_mim_m3_1 with its pole near 50 kHz turns the current into the output voltage.
 
 The floating gates are pseudo-floating: an nfet_01v8 reset switch ties each of the six gates to its return node
-while rst is high, and its off leakage is the only DC path afterwards. All six floating-gate devices have the same
-switch, capacitance and gate-side diffusion, so their leakage droop is common and the servo cancels it. The
+while rst is high, and its off leakage is the only DC path afterwards. All six floating gates have the same switch,
+the same two 1.12 pF MIM capacitors and the same gate-side diffusion, so their leakage droop is nearly common and the
+servo cancels it. The MOS gate area differs: 14.4 µm² on each pair gate, 28.8 µm² on the replica's gate (both MR
+units) and 6 µm² on each follower's. The
 sequencer refreshes the gates and the copiers every 200 µs in normal mode.
 
 .. code-block:: text
@@ -84,9 +86,11 @@ Sources:
   junction areas and estimated wire loads, the sequencer in Icarus through d_cosim;
 - *model*: the Verilog-A model, its parameters fitted at each corner from block runs.
 
-Runs: **CI** is the clean-clone run of `.ci/run` on commit 75fd2ab, in which both sign-off configurations ended
-SIGNOFF PASS; it ran every row below at its corners, the model's agreement included. **make model** is `make model`
-on the sources of commit 37067c9 (build/run-model), whose figures the CI run repeats, and **make model-*** are the
+Runs: **CI** is the clean-clone run of `.ci/run` on commit a8064e3, in which both sign-off configurations ended
+SIGNOFF PASS; it ran every row below at its corners, the model's agreement included. The benches that read a 10 MHz
+level or a drift under the tone set their own integration options (Integration accuracy on the floating gates).
+**make model** is `make model` on the sources of commit 37067c9 (build/run-model), whose pair and averager fits the
+CI run repeats (its voffset and agreement came from a detector run under gear at 1e-4), and **make model-*** are the
 model records from its parameters.
 
 .. list-table::
@@ -102,29 +106,29 @@ model records from its parameters.
      - Run
    * - Full scale V(out) − V(outref), 600 mV peak at 10 MHz
      -
-     - 417 mV
+     - 420 mV
      -
      - ≥ 400 mV at tt
      - extracted core
      - CI, function
    * - Exponent of the output law, 150 to 600 mV at 10 MHz
-     - 1.904
-     - 1.936
-     - 1.957
+     - 1.912
+     - 1.940
+     - 1.977
      - 1.8 to 2.2
      - extracted core
      - CI, function
    * - Exponent, function deck around the extracted fg_core alone
-     - 1.904
-     - 1.936
-     - 1.957
+     - 1.912
+     - 1.940
+     - 1.977
      - 1.8 to 2.2
      - extracted core
      - CI, core
    * - Deviation from the fitted square law, 60 to 600 mV (7 tones at 1 MHz)
      - 0.65%
      - 1.43%
-     - 2.26%
+     - 2.27%
      - ≤ 6% of full scale
      - extracted core
      - CI, linearity
@@ -144,22 +148,22 @@ model records from its parameters.
      - CI, residual
    * - Equivalent input at zero input, 3σ of 30 fixed mismatch seeds at tt
      -
-     - 29.5 mV
+     - 28.7 mV
      -
      - ≤ 40 mV
      - extracted core
      - CI, offset
    * - 10 MHz against 100 kHz output, 300 and 600 mV, ss_hot and ff_cold
-     - −0.39 dB
+     - −0.19 dB
      -
-     - −0.21 dB
+     - −0.08 dB
      - within ±1 dB
      - extracted core
      - CI, bandwidth
    * - 10 MHz prediction from two test-mode DC points at atout − atref
-     - −0.38 dB
-     - −0.09 dB
-     - −0.03 dB
+     - −0.22 dB
+     - −0.04 dB
+     - 0.04 dB
      - within ±1 dB
      - extracted core
      - CI, twopoint
@@ -179,18 +183,25 @@ model records from its parameters.
      - CI, standby
    * - Gain change from 0 to 85 °C at tt
      -
-     - −24.0%
+     - −25.4% (missed)
      -
      - within ±25% (stretch)
      - extracted core
      - CI, tempco
    * - Servo phase margin, worse of gates tied and released
-     - 62.6°
-     - 71.6°
+     - 62.5°
+     - 71.5°
      - 82.3°
      - ≥ 55°
      - extracted core
      - CI, servo
+   * - Phase margin of the tester buffers and the boot copy, worst of six loads and three input levels
+     - 57.7°
+     - 63.8°
+     - 67.1°
+     - ≥ 55°
+     - schematic
+     - CI, testbuf_loop
    * - READY after enable
      - 18.32 µs
      - 18.32 µs
@@ -206,7 +217,7 @@ model records from its parameters.
      - extracted core
      - CI, startup
    * - Output at READY against 40 µs later, full-scale tone from before enable
-     - −0.53%
+     - −0.36%
      - −0.03%
      - −0.03%
      - within ±1%
@@ -234,9 +245,9 @@ model records from its parameters.
      - extracted core
      - CI, dropout
    * - Output drift over one 200 µs refresh period
-     - 0.04%
-     - 0.04%
-     - 0.11%
+     - −0.03%
+     - 0.02%
+     - 0.10%
      - within ±0.5%
      - extracted core
      - CI, hold
@@ -256,8 +267,8 @@ model records from its parameters.
      - CI, blk_inmux
    * - Model against transistors, 300 mV peak at 10 MHz
      - −0.04 dB
-     - 0.05 dB
-     - 0.29 dB
+     - 0.01 dB
+     - 0.11 dB
      - within ±0.5 dB
      - model and extracted core
      - CI, model
@@ -266,6 +277,61 @@ Every transistor figure holds the drawn fg_core, the rows that the specification
 transistors (offset, twopoint, supply) included. The figures of the core row come from
 `signoff/etaquad_core.toml`, which ended SIGNOFF PASS in the CI run. The model figures of `make model` and of the CI
 run are equal.
+
+Mismatch
+--------
+
+The offset row is stated at typical. `make mismatch` runs the same 30 fixed seeds of the offset bench at ss_hot and
+ff_hot, and 30 seeds of startup_tone and twopoint at tt, whose figures carry the offsets of the boot copy and the
+tester buffers. The startup_tone and twopoint rows that it adds (`tools/mismatch.toml`) are stretch rows and gate
+nothing. The figures below come from `signoff sim` on an intermediate state of these sources before the accuracy study (not kept as a commit; the earlier fg_core drawing), with the schematic blocks around
+the extracted fg_core.
+
+=======================================================  ======  ======  =====  =========  =========  =====  ======
+Figure                                                   Corner  Mean    σ      Mean − 3σ  Mean + 3σ  Limit  Result
+=======================================================  ======  ======  =====  =========  =========  =====  ======
+Equivalent input at zero input, mV                       ss_hot  27.44   4.94   12.63      42.24      ±40    missed
+Equivalent input at zero input, mV                       ff_hot  26.50   1.84   20.98      32.02      ±40    met
+Output at READY against 40 µs later, full-scale tone, %  tt      −0.092  0.272  −0.908     0.724      ±1     met
+10 MHz prediction from two test-mode DC points, dB       tt      −0.101  0.247  −0.841     0.639      ±1     met
+=======================================================  ======  ======  =====  =========  =========  =====  ======
+
+At ss_hot mean + 3σ is 42.2 mV, over the 40 mV that the specification states at typical. The samples there range
+from 17.1 to 39.3 mV, and at ff_hot from 22.5 to 30.3 mV. At tt the startup_tone samples range from −0.67% to 0.61%
+and the twopoint samples from −0.57 to 0.38 dB. Those two figures were not run with mismatch at the other corners.
+The records ran the decks as they were before the accuracy study set their options: startup_tone under trap at reltol
+3e-5, which reads −0.03% at tt on the nominal design as the present setting does (CI runs on 75fd2ab and a8064e3),
+and twopoint under gear at 1e-4, which reads −0.09 dB there against −0.04 dB under the present trap at 3e-5, so its
+mean is about 0.05 dB low and its spread stands.
+
+To find what moves the ss_hot figure, the three worst seeds (16, 5 and 26, at 39.30, 38.61 and 34.09 mV) were rerun
+with `.param mismatch_factor=0` inside some blocks of their netlist (the sensitivity step of `make mismatch`). The
+kit still draws every device's number, so the other devices keep their draws, and the factor set to 1 in every block
+gives the sign-off's figures to all digits. With no mismatch anywhere the figure is 28.24 mV, the systematic part.
+The table gives the change against that with one block's mismatch alone (one block on), and what removing one
+block's mismatch takes from the full sample (one block off), in mV for seeds 16, 5 and 26.
+
+==================================  ====================  ====================
+Block                               One block on          One block off
+==================================  ====================  ====================
+all blocks                          11.06, 10.37, 5.86
+testbuf boot copy (XBOOT)           2.28, 8.36, 4.80      1.81, 7.30, 5.02
+zero                                1.66, 0.99, 2.58      2.75, 0.89, 1.97
+mirror                              2.73, 1.68, −1.01     4.26, 1.67, −1.00
+fg_core                             1.99, −0.22, −1.21    3.32, −0.30, −1.35
+fg_core followers (MA, MB, MS)      1.46, −0.60, −0.72    2.58, −0.84, −0.73
+fg_core pair (M1, M2)               0.37, 0.43, −0.17     0.72, 0.51, −0.16
+fg_core replica (MR1, MR2)          0.04, −0.04, −0.41    0.08, −0.05, −0.40
+bias                                0.92, 0.31, 0.04      1.64, 0.40, 0.10
+servo_amp                           −0.38, 0.03, 0.53     −0.65, −0.35, 1.19
+==================================  ====================  ====================
+
+The boot copy's offset moves the ss_hot figure most, by 8.4 of the 10.4 mV that mismatch adds to seed 5. The zero
+copier and the mirror come next, then fg_core, whose followers move it more than the pair does. The two tester
+buffers, the other blocks (inmux, rstboost, averager, testbuf_bias) and fg_core's reset switches and MIM capacitors
+move it by less than 0.05 mV. For the study the boot copy was given a subcircuit of its own, and each device of an
+fg_core group was wrapped in place in a one-device subcircuit that sets its own factor. Neither changes a draw. The
+changes do not add exactly, because the figure goes as the square root of the output at zero input.
 
 Model
 -----
@@ -294,17 +360,20 @@ sequencer. `make model` runs three block runs at each corner and fits each param
 =========  =======  =======  =======  =======  =======
 Parameter  tt       ss_hot   ff_cold  ss_cold  ff_hot
 =========  =======  =======  =======  =======  =======
-β, µA/V²   124.0    140.1    120.8    110.2    175.6
-k_eq       0.501    0.495    0.553    0.543    0.504
+β, µA/V²   124.0    140.0    120.8    110.2    176.1
+k_eq       0.500    0.495    0.552    0.542    0.504
 n          1.36     1.32     1.65     1.57     1.39
-θ, 1/V     1.64     3.11     1.12     0.97     3.94
-vbias, mV  −13.9    −50.0    −7.1     0.1      −68.8
+θ, 1/V     1.64     3.11     1.12     0.97     3.96
+vbias, mV  −13.9    −49.9    −7.0     0.2      −69.0
 kmirror    0.516    0.514    0.518    0.508    0.523
 rout, kΩ   500.0    585.1    428.3    535.2    468.0
-voffset    1.20 mV  1.37 mV  2.30 mV  1.26 mV  1.04 mV
+voffset    1.20 mV  1.46 mV  2.29 mV  1.26 mV  1.04 mV
 pole, kHz  49.3     37.5     65.1     41.1     59.5
-agree, dB  0.05     0.29     0.02     0.17     −0.04
+agree, dB  0.01     0.11     −0.04    0.09     −0.03
 =========  =======  =======  =======  =======  =======
+
+The parameters are those of the model bench in the CI run on a8064e3, whose detector run takes trap at reltol 1e-5.
+Under gear at 1e-4 the same run had read the transistor output at ss_hot 0.2 dB lower (agree 0.29 dB).
 
 β and θ trade against each other in the fit: at 125 °C the fit puts a larger θ against a larger β, so the pair's
 low-field β is not a physical mobility figure there. The products that set the output (β·k_eq², θ·k_eq, n·UT/k_eq)
@@ -348,11 +417,14 @@ refresh stopped               0.44, 0.41, 0.37    0.38, 0.24, 0.22
 five seeds, refresh running   0.41 to 0.47,
                               0.15 to 0.30,
                               0.04 to 0.23
+stopped, pair 50 nA high                          0.55, 1.38, 3.21
+stopped, pair 50 nA low                           0.19, −1.09, −3.00
 ============================  ==================  ==================
 
-(% of full scale). Without the refresh all six gates droop alike, by 9.8 mV (ss_hot) and 12.3 mV (ff_hot) in 3 ms,
-and the output holds its zero within 0.41% of full scale, so the hold time without a refresh is at least 3 ms at both
-hot corners against the residual row's 2%.
+(% of full scale). The two skewed cases ran on the circuits of an intermediate state of these sources, not kept as a commit, the pair's current 50 nA high or low
+(about 3σ). Without the refresh all six gates droop alike, by 9.8 mV (ss_hot) and 12.3 mV (ff_hot) in 3 ms. The
+nominal design holds its zero within 0.41% of full scale for 3 ms at both hot corners, but with a 3σ pair error at
+ff_hot it holds within the residual row's 2% for 1 ms only, so the hold time without a refresh is 1 ms at 3σ.
 
 The first zero needs no refresh to be complete: with the pair's current 50 nA high or low (25 nA at iout, about 3σ)
 it leaves 0.33% and 0.17% of full scale at ss_cold, with both hold nodes within 0.05 mV of their final values at the
@@ -381,4 +453,8 @@ Not met
 -------
 
 - The standby current at ff, 125 °C is 3.36 µA, over the 1 µA stated at tt.
+- The gain changes by −25.4% from 0 to 85 °C at tt, over the ±25% of the stretch row (tempco, trap at reltol 1e-5;
+  gear at 1e-4 had read −24.0%).
+- The equivalent input at zero input reaches 42.2 mV at mean + 3σ of 30 seeds at ss_hot, over the 40 mV stated at
+  typical (Mismatch).
 - The test buffer settles 20 pF in 1.6 µs at tt, longer than the 1 µs planned; the twopoint row is met.

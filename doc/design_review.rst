@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second review of the
 plan added three cases later. The first whole circuit was then reviewed from its netlists and runs
-(F1 to F9), and the plan changed to repair the hold was reviewed once more (F10 to F14). Each finding below carries its failing case, severity, the fix that went
-into the design, and the run that covers it. "Exists" says whether that run is in the project now.
+(F1 to F9), the plan changed to repair the hold was reviewed once more (F10 to F14), and the built detector
+was reviewed from its netlists, layout script, benches and records (G1 to G9). Each finding below carries its
+failing case, severity, the fix that went into the design, and the run that covers it. "Exists" says whether that run is in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +48,8 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - blocker
      - Switches in the p-substrate, MA and MB with the pair's capacitance, periodic refresh.
      - hold (own rows hold_drift and hold_step at every corner); ``make hold``, 3 ms records at ss_hot
-       and ff_hot with the refresh running and stopped and five mismatch seeds at ss_hot
+       and ff_hot with the refresh running and stopped, five mismatch seeds at ss_hot, and the refresh
+       stopped with the pair's current 50 nA high and low at ff_hot
      - yes; ``make hold`` records at 0.1, 1 and 3 ms in the README
    * - R5
      - Full scale grows about 1.6 times from tt to ss, -40 C and compresses the top points against the
@@ -194,8 +196,19 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - major
      - The refresh period comes from the zero block's bench with the residual forced to +3 and -3 sigma
        at ss_hot and ff_hot.
-     - blk_zero (drift_pos_pct_ms, drift_neg_pct_ms) at ss_hot and ff_hot; ``make hold`` seeds
-     - yes
+     - blk_zero (drift_pos_pct and drift_neg_pct over one refresh period, drift_pos_pct_ms and
+       drift_neg_pct_ms, step_pct) at tt, ss_hot and ff_hot; ``make hold`` seeds, and the records with
+       the refresh stopped and the pair's current 50 nA high and low at ff_hot
+     - yes; blk_zero (signoff sim at tt, ss_hot and ff_hot, schematic of mirror, zero, averager, bias
+       and testbuf with the sequencer's state lengths, behavioural pair and servo) reads a drift over
+       one 200 us period of +0.01 / -0.02% of full scale at tt, +0.16 / -0.23% at ss_hot and
+       +0.10 / -0.18% at ff_hot with the residual at +3 / -3 sigma (+0.05 / -0.09, +0.83 / -1.11 and
+       +0.49 / -0.91% per ms), and a refresh step of -0.14%, -0.17% and -0.19%. With the refresh
+       stopped at ff_hot a 3 sigma pair error keeps the zero within 2% for 1 ms but not for 3 ms:
+       the pair's current 50 nA high reads +0.55, +1.38 and +3.21% at 0.1, 1 and 3 ms after READY,
+       50 nA low +0.19, -1.09 and -3.00% (hold_record's cases stopped_skew_high and
+       stopped_skew_low, run alone at ff_hot through signoff sim, schematic blocks around the
+       extracted fg_core). Both runs used the circuits of an intermediate state of these sources, not kept as a commit.
    * - F11
      - From a supply ramp at ss_cold the copier was 10 mV short after 6 us, since it sampled only in ZERO.
      - major
@@ -227,4 +240,77 @@ into the design, and the run that covers it. "Exists" says whether that run is i
      - minor
      - The host removes ibias while en is low, and standby is the current into the vdd pin.
      - standby
+     - yes
+   * - G1
+     - A floating gate keeps the integrator's error. Under gear at reltol 1e-4 a full-scale 10 MHz tone
+       lifted the pair's gates by 5.3 mV at ff_hot, and no row had been checked against a tighter
+       setting.
+     - major
+     - Each row's bench was run at its worst corner under the sign-off's setting and tighter ones until
+       the figure stopped moving. The benches that read a 10 MHz level run trap at 3e-5 or 1e-5, and
+       those that read a drift under the tone run trap at 1e-5 with xtrtol 21.
+     - ``make accuracy``; the table and the choices in Integration accuracy on the floating gates; CI
+       wall time in the README
+     - yes
+   * - G2
+     - The reset switches sat at the row's ends, 55 um from the centroids of the devices whose droop
+       they must track.
+     - major
+     - The six switches sit mirrored at the row's centre between dummies, drawn alike, each within
+       5 um of its device's centroid.
+     - DRC, LVS, extraction and core in etaquad_core, and the layout fault, in the CI run that the
+       README names
+     - yes
+   * - G3
+     - The tester buffers and the boot copy had no stability figure.
+     - major
+     - Each buffer copy is one subcircuit whose loop closes at its instance, so a bench can break it.
+       No design change was needed.
+     - testbuf_loop (row testbuf_pm at every corner): the worst of the six loads and three input levels
+       is 57.7 deg at ff_cold
+     - yes
+   * - G4
+     - blk_zero ran the old ZERO and PRECHARGE lengths and an ideal boot source, and printed a refresh
+       step that the whole detector does not show.
+     - minor
+     - The bench takes the sequencer's state lengths and the test buffer's boot copy, runs one residual
+       sign at a time and reads the step as the hold row does.
+     - blk_zero at tt, ss_hot and ff_hot (F10 above)
+     - yes
+   * - G5
+     - Three statements contradicted the netlists: the equalized source, the bias pin while disabled
+       and the six gates' capacitance.
+     - minor
+     - The README, the datasheet and the bias block's comment follow the netlists.
+     - reading of README.md, doc/datasheet.rst and spice/bias.spice against spice/inmux.spice,
+       rtl/etaquad_seq.sv and spice/fg_core.spice
+     - yes
+   * - G6
+     - On a fresh clone ``make test`` and ``make typ`` failed for want of the Python environment.
+     - major
+     - The Makefile makes build/venv from requirements.txt for every target that runs Python, and CI
+       calls ``make test`` and ``make build``.
+     - a fresh clone with an empty HOME running ``make typ`` and ``make test`` as its first command;
+       .ci/run
+     - yes
+   * - G7
+     - The claim that the zero holds within 2% for 3 ms without a refresh was run on the nominal design
+       only.
+     - minor
+     - The 3 ms record with the refresh stopped was run with the pair's current 50 nA high and low at
+       ff_hot. The zero holds within 2% for 1 ms (+1.38%, -1.09%) but not for 3 ms (+3.21%, -3.00%),
+       and the claim now says so.
+     - ``make hold`` (cases stopped_skew_high and stopped_skew_low)
+     - yes
+   * - G8
+     - The offset row is stated at tt. At ss_hot a review run gave mean + 3 sigma of 42.2 mV.
+     - minor (the row is stated at typical)
+     - 30-seed records at ss_hot and ff_hot and a sensitivity run by block at ss_hot, outside CI.
+     - ``make mismatch``; the records in the datasheet
+     - yes
+   * - G9
+     - The boot copy's and the tester buffers' offset mismatch was estimated, not simulated.
+     - minor
+     - 30-seed records of startup_tone and twopoint at tt, outside CI.
+     - ``make mismatch``; the records in the datasheet
      - yes

@@ -302,3 +302,29 @@ CI wall time: what the simulator options can give
    Fix: startup_tone, restart and hold run with trap at reltol 3e-5. In the clean-clone run on 75fd2ab
    they took 2,800 CPU-seconds together (7,500 in the run before), their rows were met at every corner,
    and CI took 1321 s.
+
+Zero block's bench: the step was the pass switch's kick, and two halves in one circuit wandered
+   blk_zero printed a refresh step of 0.66% of full scale at ff_hot, where the whole detector reads
+   -0.21% (hold). The bench took the step as the extreme of out in the 20 us after the exit, which is
+   the pass switch's kick of a few ns when it closes, not a change of the reading: the same deck read
+   -0.18% / -0.17% at ff_hot with out averaged over 200 ns windows against the microsecond before the
+   entry, as the hold row reads it. Once the bench took the sequencer's state lengths and the test
+   buffer's boot copy (two test buffers, one for each half), a second problem showed. With both halves
+   in one circuit at reltol 1e-4 the positive half's tracked hold node wandered by about 1 mV through
+   ZERO, its first zero read -0.21% in one run and +1.00% in a second run of the same deck at tt, and a
+   run took 14 to 20 minutes, with more than half of its time steps in the 10 us after en fell. Either
+   half alone took 30 s and read +0.31% and +0.17%. Fix: the bench runs one half at a time, the pair's
+   error at +3 sigma and then -3 sigma, and reads the step from 200 ns averages. Each half's figures
+   then agree at reltol 1e-4 and 1e-5 within 0.01% of full scale at tt, ss_hot and ff_hot, and the step
+   reads -0.14%, -0.17% and -0.19% there (hold in the CI run that the README names: -0.15%, -0.21%,
+   -0.21%). These are signoff sim runs of blk_zero on the schematic of mirror, zero, averager, bias and
+   testbuf (circuits of an intermediate state of these sources, not kept as a commit).
+
+Integration settings read the 10 MHz rows wrong
+   Under gear at reltol 1e-4 the 10 MHz rows read low: the full scale by 4.4 mV at tt, bandwidth by 0.21 dB and
+   twopoint by 0.21 dB at ss_hot, and the model's agreement 0.2 dB high. Trap at 3e-5 had been taken for
+   startup_tone, restart and hold, but at ff_hot it still read startup_tone at -0.53% against -0.06% at reltol
+   1e-5. The causes differ. A level follows the truncation error of the steps, a drift follows the Newton error
+   that every step leaves on the floating gates, so a 2 ns step made startup_tone worse (-0.20%). Fix: each bench
+   sets its own option from the accuracy study (Integration accuracy on the floating gates). The drift benches run
+   reltol 1e-5 with xtrtol 21, which keeps the steps of reltol 3e-5 and costs no more.

@@ -2,8 +2,9 @@
 
 benches/hold.sp is run with a sequencer built for a refresh 165.7 us after READY, and its slopes over
 49 us are scaled to the refresh period of the product's sequencer. With the argument record, it runs
-the 3 ms records of benches/hold_record.sp instead: the refresh running and stopped, and at ss_hot
-five mismatch seeds with the refresh running.
+the 3 ms records of benches/hold_record.sp instead: the refresh running and stopped, at ss_hot
+five mismatch seeds with the refresh running, and at ff_hot the refresh stopped with the pair's
+current RECORD_SKEW high and low.
 """
 import os
 import re
@@ -17,6 +18,7 @@ from .runlog import MeasurementError, read_values
 DECK_PERIOD = 1657  # cycles: READY at 19.35 us, so the refresh enters at 185.05 us
 STOPPED_PERIOD = 1000000  # cycles, far beyond a record
 RECORD_SEEDS = (11, 12, 13, 14, 15)
+RECORD_SKEW = "50n"  # A on dpair, 25 nA at iout, about 3 sigma as in zero_skew_high and zero_skew_low
 RECORD_TIMES = (100, 1000, 3000)  # us after READY
 RECORD_PARALLEL = 7  # records run side by side in each corner: all seven at ss_hot at once
 CLOCK_US = 0.1
@@ -80,13 +82,19 @@ def record_figures(log):
 
 def record(folder):
     """The 3 ms records, RECORD_PARALLEL at a time, each on one thread."""
-    cases = {"running": (build_sequencer(folder, product_period()), None),
-             "stopped": (build_sequencer(folder, STOPPED_PERIOD, "stopped"), None)}
-    if os.environ.get("SIGNOFF_CORNER") == "ss_hot":
-        cases |= {f"seed{seed}": (cases["running"][0], seed) for seed in RECORD_SEEDS}
+    running = build_sequencer(folder, product_period())
+    stopped = build_sequencer(folder, STOPPED_PERIOD, "stopped")
+    cases = {"running": (running, None, "0"), "stopped": (stopped, None, "0")}
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner == "ss_hot":
+        cases |= {f"seed{seed}": (running, seed, "0") for seed in RECORD_SEEDS}
+    if corner == "ff_hot":
+        cases |= {"stopped_skew_high": (stopped, None, RECORD_SKEW),
+                  "stopped_skew_low": (stopped, None, f"-{RECORD_SKEW}")}
     paths = {case: deck.write(folder, f"record_{case}", "benches/hold_record.sp", f", {case}", seed=seed,
-                              replace=[("./etaquad_seq.vvp", f"./{sequencer}")])
-             for case, (sequencer, seed) in cases.items()}
+                              replace=[("./etaquad_seq.vvp", f"./{sequencer}"),
+                                       (".param skew=0", f".param skew={skew}")])
+             for case, (sequencer, seed, skew) in cases.items()}
     names = list(paths)
     for first in range(0, len(names), RECORD_PARALLEL):
         batch = {case: deck.start(paths[case]) for case in names[first:first + RECORD_PARALLEL]}

@@ -28,7 +28,9 @@ DEVICES = {  # kind, gate, drain, source
     "Dswitch": ("switch", "vss", "vss", "vss"), "Dfollower": ("follower", "vss", "vss", "vss"),
     "Dpair": ("pair", "vss", "vss", "vss"),
 }
-LEFT = ["Dswitch", "SA", "S1", "SS", "Dswitch", "Dfollower", "MA", "MB", "MS", "Dpair", "MR1", "M1", "M2", "MR2"]
+# Switch leakage is each gate's only DC path and sets its droop, so the six single-finger switches
+# sit mirrored at the centre of the row, drawn alike, within 5 um of every device's centroid.
+LEFT = ["Dfollower", "MA", "MB", "MS", "Dpair", "MR1", "M1", "M2", "MR2", "Dpair", "Dswitch", "SA", "S1", "SS"]
 RIGHT_SWITCH = {"SA": "SB", "S1": "S2", "SS": "SR"}
 ROW = LEFT + [RIGHT_SWITCH.get(name, name) for name in reversed(LEFT)]
 

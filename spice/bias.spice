@@ -5,7 +5,7 @@ XMEN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122
 XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nfet for a balanced edge
 
 * IBIAS INPUT
-* The host current keeps flowing through this diode while disabled, which holds the pin near 0.6 V.
+* The host removes ibias while en is low, so the diode then lets the pin fall to vss.
 XMI1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of every nfet mirror here, 2.5 uA near the edge of weak inversion
 XMI2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 XMI3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit

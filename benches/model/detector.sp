@@ -12,6 +12,9 @@ Bcm_bus cm_bus 0 V = v(vdd)/2
 .control
 set num_threads=1
 save out outref ready
+* trap at reltol 1e-5: the 10 MHz level moves with the integrator's error, and gear at 1e-4 read it
+* high enough to move agree_db by 0.2 dB at ss_hot (doc/accuracy.rst)
+option reltol=1e-5 method=trap
 tran 1n 50u 0 10n
 let vo = v(out) - v(outref)
 * READY at 19.32 us

@@ -1,0 +1,2 @@
+offset: test mode from enable
+.end

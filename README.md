@@ -13,8 +13,10 @@ two-stage Miller op-amp servos the pair's bias node vb so that each gate sits ju
 current is subtracted from the output. A cascode mirror carries the pair's current into an RC averager with its pole
 near 50 kHz. A twin current copier stores the zero-input residual at every enable and every refresh and subtracts
 it. The gates are pseudo-floating: an nfet_01v8 reset switch ties each of the six to its return node while rst is
-high, and its off leakage is the only DC path afterwards. All six floating-gate devices have the same switch, the same
-capacitance and the same diffusion on the gate side, so their leakage droop is common and the servo cancels it.
+high, and its off leakage is the only DC path afterwards. All six floating gates have the same switch, the same two
+1.12 pF MIM capacitors and the same diffusion on the gate side, so their leakage droop is nearly common and the servo
+cancels it. Their MOS gate area differs: 14.4 um² on each pair gate, 28.8 um² on the replica's gate, which carries both
+MR units, and 6 um² on each follower's, against 2.24 pF of MIM on every gate.
 
 ```
  inp,inn ──┐                 ┌──────────── fg_core (drawn) ──────────┐
@@ -65,60 +67,84 @@ point is read within 20 us of its step.
 
 Operating notes for the host:
 - While EQUALIZE to ZERO run (5.5 us), and in a refresh from its first RESET cycle to ZERO (9.5 us in every 214.5 us
-  of normal mode), the routed source is shorted by the equalize switch through its own source resistance, and the
-  inputs float from the pins.
+  of normal mode), both input paths are open, so the pins and the test bus see only the switches' off leakage, and
+  the equalize switch shorts the squarer's inputs behind the open switches.
 - A pin or test-bus line may be parked anywhere from 0 V to vdd; a parked pin draws at most 0.17 uA, at ff, 125 C
   (row parked_pin).
 
 ## Results
 
-fg_core is drawn (`make layout`), passes Magic's DRC, matches the schematic in netgen, and its capacitance-only
-extraction replaces the schematic in every bench of `signoff/etaquad.toml`; the other blocks are schematics with
-estimated wire loads, so every row below reads "met on the schematic". The figures come from the clean-clone run of
-`.ci/run` on commit 75fd2ab (empty HOME, 8 cores; every row whose bench that commit left alone, all but startup_tone,
-restart and hold, repeats the runs on 2aee6a4 and bc9a4ee): `signoff run
-signoff/etaquad_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the exponent of the function deck around the
-extracted core alone 1.904 to 1.957 over the five corners, and the layout fault caught), and `signoff run
-signoff/etaquad.toml` ended SIGNOFF PASS (every row met, the servo, model and logic faults caught). Corners: tt (1.8
-V, 27 C), ss_hot (1.6 V, 125 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low), ss_cold (1.6 V, -40 C,
-res and cap high), ff_hot (1.98 V, 125 C, res and cap low). The runs use reltol 1e-4, gear, KLU, trtol 7 and a 10 ns
-maximum step; startup_tone, restart and hold use trap at reltol 3e-5, since with gear at 1e-4 the simulator's
-charge error on the floating gates under a full-scale 10 MHz tone reads as a drift of out at ff_hot
-(doc/failures.rst).
+fg_core is drawn (`make layout`), with its six reset switches mirrored at the row's centre between dummies. It passes
+Magic's DRC, matches the schematic in netgen, and its capacitance-only extraction replaces the schematic in every
+bench of `signoff/etaquad.toml`. The other blocks are schematics with estimated wire loads, so every row below reads
+"met on the schematic". The figures come from the clean-clone run of `.ci/run` on commit a8064e3 (empty HOME, 8
+cores): `signoff run signoff/etaquad_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the exponent of the function
+deck around the extracted core alone 1.912 to 1.977 over the five corners, and the layout fault caught), and `signoff
+run signoff/etaquad.toml` ended SIGNOFF PASS (every row met, the servo, model and logic faults caught). Corners: tt
+(1.8 V, 27 C), ss_hot (1.6 V, 125 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low), ss_cold (1.6 V, -40
+C, res and cap high), ff_hot (1.98 V, 125 C, res and cap low).
+
+The configuration sets reltol 1e-4, gear, KLU, trtol 7 and a 10 ns maximum step. A floating gate keeps the
+simulator's error, so every bench that reads a 10 MHz level or a drift under the tone sets its own option, from the
+accuracy study in doc/accuracy.rst (`make accuracy`): function, typ and twopoint run trap at reltol 3e-5, bandwidth,
+tempco and the model's detector run trap at 1e-5, and startup_tone, restart and hold run trap at 1e-5 with xtrtol 21,
+which keeps the steps of reltol 3e-5 and tightens only the Newton tolerance that the drift follows. Each chosen
+setting leaves its figure within a tenth of its margin of the tightest run (trap at 1e-6 or 3e-6). Gear at 1e-4 had
+read the 10 MHz rows up to 0.21 dB low, the full scale 4.4 mV low and startup_tone at ff_hot -0.53% against -0.06%.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| Full scale V(out) - V(outref), 600 mV at 10 MHz | >= 400 mV at tt | 417 mV |  |  |  |  | function |
-| Exponent, 150 to 600 mV at 10 MHz | 1.8 to 2.2 | 1.936 | 1.957 | 1.904 | 1.919 | 1.954 | function |
+| Full scale V(out) - V(outref), 600 mV at 10 MHz | >= 400 mV at tt | 420 mV |  |  |  |  | function |
+| Exponent, 150 to 600 mV at 10 MHz | 1.8 to 2.2 | 1.940 | 1.956 | 1.912 | 1.917 | 1.977 | function |
 | Supply current with full scale, vdd and ibias | <= 140 uA at tt | 113.7 uA |  |  |  |  | function |
-| Deviation from the fitted square law, 60 to 600 mV | <= 6% | 1.43% | 0.83% | 1.59% | 2.26% | 0.65% | linearity |
+| Deviation from the fitted square law, 60 to 600 mV | <= 6% | 1.43% | 0.83% | 1.60% | 2.27% | 0.65% | linearity |
 | Residual at zero input | -2 to 2% | 0.31% | 0.46% | 0.48% | 0.24% | 0.41% | residual |
-| 10 MHz against 100 kHz output, equal amplitude | -1 to 1 dB at ss_hot, ff_cold |  | -0.39 dB | -0.28 dB |  |  | bandwidth |
-| Two-point prediction of the 10 MHz output at atout - atref | -1 to 1 dB | -0.09 dB | -0.38 dB | -0.04 dB | -0.03 dB | -0.12 dB | twopoint |
-| Servo phase margin, worse of gates tied and released | >= 55 deg | 71.6 deg | 75.2 deg | 67.8 deg | 82.3 deg | 62.6 deg | servo |
+| 10 MHz against 100 kHz output, equal amplitude | -1 to 1 dB at ss_hot, ff_cold |  | -0.19 dB | -0.12 dB |  |  | bandwidth |
+| Two-point prediction of the 10 MHz output at atout - atref | -1 to 1 dB | -0.04 dB | -0.22 dB | -0.02 dB | 0.04 dB | -0.09 dB | twopoint |
+| Servo phase margin, worse of gates tied and released | >= 55 deg | 71.5 deg | 75.2 deg | 67.7 deg | 82.3 deg | 62.5 deg | servo |
+| Test buffers' and boot copy's phase margin, worst load and level | >= 55 deg | 63.8 deg | 67.1 deg | 57.7 deg | 61.4 deg | 58.8 deg | testbuf_loop |
 | READY after enable | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | startup |
-| Zero-input output at READY against 30 us later | -1 to 1% | -0.02% | -0.03% | -0.02% | -0.01% | -0.05% | startup |
-| Full-scale tone from before enable: READY against 40 us later | -1 to 1% | -0.03% | -0.36% | -0.05% | -0.29% | -0.53% | startup_tone |
-| Test to normal mode with a full-scale tone: READY against 40 us later | -1 to 1% | -0.06% | -0.35% | -0.04% | -0.29% | -0.35% | restart |
+| Zero-input output at READY against 30 us later | -1 to 1% | -0.02% | -0.01% | -0.02% | -0.01% | -0.05% | startup |
+| Full-scale tone from before enable: READY against 40 us later | -1 to 1% | -0.03% | -0.36% | -0.04% | -0.20% | -0.08% | startup_tone |
+| Test to normal mode with a full-scale tone: READY against 40 us later | -1 to 1% | -0.06% | -0.35% | -0.04% | -0.20% | -0.08% | restart |
 | READY after a change of test | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | restart |
 | READY falls on a 50 ns en dropout (1 if it fell) | 1 | 1 | 1 | 1 | 1 | 1 | dropout |
 | READY again after a 50 ns en dropout | <= 20 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | dropout |
 | Standby current into vdd, ibias removed | <= 1 uA at tt | 0.01 uA | 0.08 uA | 0.01 uA | 0.01 uA | 3.36 uA | standby |
-| Output drift over one 200 us refresh period | -0.5 to 0.5% | 0.04% | 0.11% | 0.09% | 0.11% | 0.10% | hold |
+| Output drift over one 200 us refresh period | -0.5 to 0.5% | 0.02% | 0.10% | 0.03% | 0.06% | -0.03% | hold |
 | Output step after a refresh exit | -0.5 to 0.5% | -0.15% | -0.21% | -0.14% | -0.26% | -0.21% | hold |
 | Largest current into a parked pin | <= 1 uA | 0.000 uA | 0.005 uA | 0.000 uA | 0.000 uA | 0.167 uA | blk_inmux |
-| Model against transistors, 300 mV peak at 10 MHz | -0.5 to 0.5 dB | 0.05 dB | 0.29 dB | 0.02 dB | 0.17 dB | -0.04 dB | model |
-| k_eq of the model | 0.45 to 0.6 | 0.501 | 0.495 | 0.553 | 0.543 | 0.504 | model_pair |
+| Model against transistors, 300 mV peak at 10 MHz | -0.5 to 0.5 dB | 0.01 dB | 0.11 dB | -0.04 dB | 0.09 dB | -0.03 dB | model |
+| k_eq of the model | 0.45 to 0.6 | 0.500 | 0.495 | 0.552 | 0.542 | 0.504 | model_pair |
 | Mirror ratio of the model | 0.45 to 0.55 | 0.516 | 0.514 | 0.518 | 0.508 | 0.523 | model_pair |
 | Sequencer bench failures, self-checking run and Icarus reset test | 0 | 0 |  |  |  |  | seqbench |
 | Routing violations of the sequencer, stock OpenROAD flow | 0 | 0 |  |  |  |  | flow |
 | Worst slack at the flow's slow and fast corners, 5% derate | >= 0 ns | 0.231 ns slow, 0.096 ns fast |  |  |  |  | flow |
 
-The offset row (30 fixed mismatch seeds at tt) reads 29.5 mV at 3 sigma about the mean against 40 mV, and the gain
-change from 0 to 85 C at tt (stretch row tempco) -24.0%. A blank cell is a corner that the row does not
-state. The standby current is stated at tt (row standby); at the other corners it is printed against the same budget
-as the stretch row standby_corners; at ff_hot it reads 3.36 uA, over 1 uA, and which devices draw it was not broken
-down.
+The offset row (30 fixed mismatch seeds at tt) reads 28.7 mV at 3 sigma about the mean against 40 mV. The stretch row
+tempco, the gain change from 0 to 85 C at tt, reads -25.4% against its 25% and is missed; gear at reltol 1e-4 had read
+-24.0%. A blank cell is a corner that the row does not state. The standby current is stated at tt (row standby); at
+the other corners it is printed against the same budget as the stretch row standby_corners; at ff_hot it reads 3.36
+uA, over 1 uA, and which devices draw it was not broken down.
+
+`make mismatch` records the offset beyond typical and the buffers' offsets (signoff sim on an intermediate state of
+these sources, not kept as a commit, schematic blocks around the extracted fg_core, 30 seeds each; the datasheet has the whole record):
+
+| Figure | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit |
+|---|---|---|---|---|---|---|
+| Equivalent input at zero input (offset) | ss_hot | 27.4 mV | 4.9 mV | 12.6 mV | 42.2 mV, missed | 40 mV, stated at tt |
+| Equivalent input at zero input (offset) | ff_hot | 26.5 mV | 1.8 mV | 21.0 mV | 32.0 mV | 40 mV, stated at tt |
+| Full-scale tone from before enable (startup_tone) | tt | -0.09% | 0.27% | -0.91% | 0.72% | -1 to 1% |
+| Two-point prediction (twopoint) | tt | -0.10 dB | 0.25 dB | -0.84 dB | 0.64 dB | -1 to 1 dB |
+
+The records ran the decks as they were before the accuracy study: twopoint under gear at 1e-4, which puts its mean
+about 0.05 dB low, and startup_tone under trap at 3e-5, which reads as the present setting does at tt.
+
+Rerunning the three worst ss_hot seeds with one block's mismatch at a time shows that the boot copy's offset moves the
+ss_hot figure most (8.4 of the 10.4 mV that mismatch adds to the worst of them), then the zero copier and the mirror,
+then fg_core's followers. The two tester buffers, the switches and the MIM capacitors move it by less than 0.05 mV.
+The boot copy reaches out only through the averager's fast mode, so its likely path is the step with which the three
+capacitor units rejoin out when fast falls, 2.5 us before READY; that path was not run on its own.
 
 The refresh period is 200 us of READY (REFRESH_PERIOD = 2000 cycles); a refresh holds out for 14.5 us, and both hold
 rows (drift over one period, step after a refresh exit) are met at every corner. The records of `make hold` are given
@@ -133,10 +159,18 @@ Residual at zero input, % of full scale, at 0.1, 1 and 3 ms after READY:
 | refresh running | 0.45 | 0.23 | 0.15 | 0.38 | 0.37 | 0.21 |
 | refresh stopped | 0.44 | 0.41 | 0.37 | 0.38 | 0.24 | 0.22 |
 | five mismatch seeds, refresh running | 0.41 to 0.47 | 0.15 to 0.30 | 0.04 to 0.23 | | | |
+| refresh stopped, pair 50 nA high | | | | 0.55 | 1.38 | 3.21 |
+| refresh stopped, pair 50 nA low | | | | 0.19 | -1.09 | -3.00 |
+
+The last two rows ran on the circuits of an intermediate state of these sources, not kept as a commit (the same cases as `make hold`, run alone at ff_hot, schematic
+blocks around the extracted fg_core). The pair's current is skewed by 50 nA (25 nA at iout, about 3 sigma) as in
+zero_skew_high and zero_skew_low.
 
 With the refresh stopped all six gates droop alike, by 3.3 and 9.8 mV at ss_hot and by 4.1 and 12.3 mV at ff_hot at 1
-and 3 ms (MR within 0.2 mV of M1), and the residual stays within 0.41% of full scale: without a refresh the output
-holds its zero within the residual row's 2% for at least 3 ms at both hot corners. With the refresh running the
+and 3 ms (MR within 0.2 mV of M1). The nominal design holds its zero within 0.41% of full scale for 3 ms at both hot
+corners. With a 3 sigma pair error at ff_hot the twin copier's two currents differ, their common droop no longer
+cancels, and the zero holds within the residual row's 2% for 1 ms but not for 3 ms: without a refresh the hold time
+is 1 ms at 3 sigma. With the refresh running the
 input-side gates (M1, M2, MA, MB) read 9 to 10 mV (ss_hot) and 15 to 16 mV (ff_hot) above their READY level at 1 and 3
 ms, while MR and MS stay within 0.5 mV. The shift is common to both inputs and leaves the residual within 0.45%. Its
 cause was not found by a run; a refresh cuts the inputs from its first RESET cycle, so the gates are sampled against
@@ -162,8 +196,8 @@ deviation from its own fitted c·A². The plot is drawn by `tools/plot_square_la
 
 Design-review figures from the run above: output cascode margin at 600 mV of 369 mV at ss_cold (linearity,
 cascode_margin_mv); op-amp tail V_DS - V_DSAT of 181 mV at ss_cold (servo, in_margin_mv). The test buffer settles 20 pF
-in 1.6 us at tt (blk_testbuf, signoff sim, schematic), longer than the 1 us budget of the plan, and its offset mismatch was
-estimated (not simulated) at about 6 mV at 3 sigma against a 2 mV budget. The crossings of the specification's ranges
+in 1.6 us at tt (blk_testbuf, signoff sim, schematic), longer than the 1 us budget of the plan. Its offset mismatch
+shows in the startup_tone and twopoint records above. The crossings of the specification's ranges
 (`make crossings`) are recorded in doc/crossings.rst. Their first run found two cases at -40 C. The zero block's
 first zero with the residual forced to +3 sigma left -6% of full scale in its bench; the cause was the bench, whose
 mirror inputs started from fixed currents, and with the inputs started as the detector starts them it leaves at
@@ -173,14 +207,13 @@ around the extracted fg_core) leaves 0.33% and 0.17% with both hold nodes within
 values. The boot copy's offset is 11.6 and 17.4 mV at the two cold crossings, and the rows it serves (startup_tone,
 restart, hold) are met there (signoff sim on the sources of 75fd2ab, schematic blocks around the extracted fg_core).
 
-CI wall time on 8 cores: 1321 s (22.0 minutes) in the clean-clone run on 75fd2ab, whose benches add up to 10,200
-CPU-seconds for etaquad and 1,200 for etaquad_core. The longest bench is core in etaquad_core (the function deck
-around the extracted fg_core alone, 254 to 281 s a corner in that run), then linearity (261 to 276 s) and hold (257 to
-268 s); the offset row's 30 seeds take the most time together (1,770 s). Before
-startup_tone, restart and hold moved from gear at reltol 1e-5 to trap at 3e-5, five clean-clone runs took 1496 to
-2159 s, with 11,000 to 16,000 CPU-seconds of benches as the machine's speed varied by about a third, so the aim of 30
-minutes was missed in three of them; those three benches then took 7,500 CPU-seconds, and 2,800 in the run on
-75fd2ab. The options tried are in doc/failures.rst.
+CI wall time on 8 cores: 1687 s (28.1 minutes) in the clean-clone run on 6653f03, whose benches repeat every figure
+of the run on a8064e3 above. Its benches add up to about 12,200 CPU-seconds for etaquad and 1,400 for etaquad_core,
+so the machine is busy from start to end. hold takes 331 to 374 s a corner, then bandwidth and linearity (282 to 319
+s) and core (262 to 310 s); the offset row's 30 seeds take 2,080 s together, and startup_tone, restart and hold 3,760
+s. The run on a8064e3 took 2500 s because 3 to 6 other simulations shared the machine. The runs before the accuracy
+study took 1177 to 1321 s with 11,400 CPU-seconds of benches; its settings and the new testbuf_loop bench cost about
+2,200 more, most of it in hold, bandwidth and tempco. The options tried for CI time are in doc/failures.rst.
 
 Nothing is open: `signoff/pending` is empty, and both configurations end SIGNOFF PASS.
 
@@ -242,6 +275,14 @@ session, and prints violations, slack_slow_ns and slack_fast_ns.
 
 ## Use
 
+On a fresh clone these two commands each work as the first one typed. The Makefile makes the Python environment
+in build/venv from requirements.txt on first use, for every target that runs Python:
+
+```
+make typ        # whole detector at typical with a 600 mV peak 10 MHz tone: output level and READY time
+make test       # pytest cases of the measurement code
+```
+
 Required tools: ngspice 45 with XSPICE d_cosim and OSDI, OpenVAF, Icarus Verilog, Magic, netgen, Yosys with slang,
 OpenROAD and its flow scripts under `$FLOW_HOME`, GNU make, Python 3 with numpy, scipy, pytest, gdstk and matplotlib,
 the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run
@@ -251,11 +292,9 @@ verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything tha
 
 ```
 make tables     # gm/ID tables at the five corners and the sizes taken from them
-make typ        # whole detector at typical with a 600 mV peak 10 MHz tone: output level and READY time
 make layout     # draws fg_core into build/gds/fg_core.gds (gdstk); signoff checks and extracts it
 make model      # block runs, fit, OpenVAF model against the transistors at every corner (build/run-model)
 make testmode   # test mode at tt: two DC points at atout - atref, the 10 MHz prediction and the measured output
-make test       # pytest cases of the measurement code
 ```
 
 `make testmode` runs the twopoint bench at tt: the sequencer pulses the gate resets, routes the test bus to the
@@ -267,7 +306,9 @@ Other targets: `make model-linearity`, `make model-frequency`, `make model-tempe
 `make seqbench`, `make flow`, `make inmux-ron` (input
 switch on-resistance at ss_cold and ss_hot), `make cmstep` (common-mode step after the zero), `make hold` (3 ms hold
 records at ss_hot and ff_hot), `make crossings` (each block's own bench at the crossings of the specification's
-ranges, through `tools/crossings.toml`), `make signoff`. `tools/plot_layout.py` draws doc/fg_core_layout.png from the
+ranges, through `tools/crossings.toml`), `make accuracy` (each row's bench at its worst corner under tighter
+integration settings, doc/accuracy.rst), `make mismatch` (30-seed records beyond typical and the ss_hot offset's
+sensitivity by block, through `tools/mismatch.toml`), `make signoff`. `tools/plot_layout.py` draws doc/fg_core_layout.png from the
 GDS through the klayout module (`$PYTHON_EXE tools/plot_layout.py`).
 
 `.ci/run` builds the sequencer for d_cosim and the layout, runs the tests and the whole sign-off on every configuration
@@ -282,9 +323,9 @@ in `signoff/` side by side, and prints `signoff/pending`.
 | model/ | the Verilog-A model |
 | flow/ | the OpenROAD flow's configuration, constraints and script for the sequencer |
 | benches/ | ngspice decks of the rows; benches/blocks/ holds each block's own bench |
-| etaquad/ | Python measurement code: square-law fit, two-point predictor, gm/ID tables, tempco and hold runners, model fit and records, sequence table and its checker, flow report reader |
+| etaquad/ | Python measurement code: square-law fit, two-point predictor, gm/ID tables, tempco and hold runners, model fit and records, sequence table and its checker, flow report reader, mismatch records |
 | tests/ | pytest cases; tests/cases/ holds the logs they read, tests/faults/ the planted faults, tests/rtl/ the reset test |
 | layout/ | the gdstk script that draws fg_core |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | datasheet, design review table, design failures, crossings, plots |
-| tools/ | plot scripts and the crossings configuration |
+| doc/ | datasheet, design review table, design failures, crossings, integration accuracy, plots |
+| tools/ | plot scripts, the crossings and mismatch configurations, the accuracy study |
