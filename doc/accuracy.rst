@@ -231,7 +231,7 @@ Choices
 - linearity and residual keep gear at 1e-4. linearity runs 1 MHz tones and fits its own run, and
   residual is a ratio to its own full scale, so neither moved.
 
-With the chosen settings some rows' worst corner moved, and the CI run on a8064e3 reads them there. startup_tone
+With the chosen settings some rows' worst corner moved, and the CI run on ce09913 reads them there. startup_tone
 and restart are now worst at ss_hot, -0.36% and -0.35%, which trap at 3e-5 read too (-0.36% and -0.35% in the CI run
 on 75fd2ab), so the drift there is settling and not the integrator's. The hold drift is worst at ss_hot, 0.098%
 against 0.11% under trap at 3e-5, which is within a tenth of its margin.

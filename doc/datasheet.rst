@@ -86,7 +86,7 @@ Sources:
   junction areas and estimated wire loads, the sequencer in Icarus through d_cosim;
 - *model*: the Verilog-A model, its parameters fitted at each corner from block runs.
 
-Runs: **CI** is the clean-clone run of `.ci/run` on commit a8064e3, in which both sign-off configurations ended
+Runs: **CI** is the clean-clone run of `.ci/run` on commit ce09913, in which both sign-off configurations ended
 SIGNOFF PASS; it ran every row below at its corners, the model's agreement included. The benches that read a 10 MHz
 level or a drift under the tone set their own integration options (Integration accuracy on the floating gates).
 **make model** is `make model` on the sources of commit 37067c9 (build/run-model), whose pair and averager fits the
@@ -300,7 +300,7 @@ At ss_hot mean + 3σ is 42.2 mV, over the 40 mV that the specification states at
 from 17.1 to 39.3 mV, and at ff_hot from 22.5 to 30.3 mV. At tt the startup_tone samples range from −0.67% to 0.61%
 and the twopoint samples from −0.57 to 0.38 dB. Those two figures were not run with mismatch at the other corners.
 The records ran the decks as they were before the accuracy study set their options: startup_tone under trap at reltol
-3e-5, which reads −0.03% at tt on the nominal design as the present setting does (CI runs on 75fd2ab and a8064e3),
+3e-5, which reads −0.03% at tt on the nominal design as the present setting does (CI runs on 75fd2ab and ce09913),
 and twopoint under gear at 1e-4, which reads −0.09 dB there against −0.04 dB under the present trap at 3e-5, so its
 mean is about 0.05 dB low and its spread stands.
 
@@ -372,7 +372,7 @@ pole, kHz  49.3     37.5     65.1     41.1     59.5
 agree, dB  0.01     0.11     −0.04    0.09     −0.03
 =========  =======  =======  =======  =======  =======
 
-The parameters are those of the model bench in the CI run on a8064e3, whose detector run takes trap at reltol 1e-5.
+The parameters are those of the model bench in the CI run on ce09913, whose detector run takes trap at reltol 1e-5.
 Under gear at 1e-4 the same run had read the transistor output at ss_hot 0.2 dB lower (agree 0.29 dB).
 
 β and θ trade against each other in the fit: at 125 °C the fit puts a larger θ against a larger β, so the pair's

@@ -77,7 +77,7 @@ Operating notes for the host:
 fg_core is drawn (`make layout`), with its six reset switches mirrored at the row's centre between dummies. It passes
 Magic's DRC, matches the schematic in netgen, and its capacitance-only extraction replaces the schematic in every
 bench of `signoff/etaquad.toml`. The other blocks are schematics with estimated wire loads, so every row below reads
-"met on the schematic". The figures come from the clean-clone run of `.ci/run` on commit a8064e3 (empty HOME, 8
+"met on the schematic". The figures come from the clean-clone run of `.ci/run` on commit ce09913 (empty HOME, 8
 cores): `signoff run signoff/etaquad_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the exponent of the function
 deck around the extracted core alone 1.912 to 1.977 over the five corners, and the layout fault caught), and `signoff
 run signoff/etaquad.toml` ended SIGNOFF PASS (every row met, the servo, model and logic faults caught). Corners: tt
@@ -207,13 +207,11 @@ around the extracted fg_core) leaves 0.33% and 0.17% with both hold nodes within
 values. The boot copy's offset is 11.6 and 17.4 mV at the two cold crossings, and the rows it serves (startup_tone,
 restart, hold) are met there (signoff sim on the sources of 75fd2ab, schematic blocks around the extracted fg_core).
 
-CI wall time on 8 cores: 1687 s (28.1 minutes) in the clean-clone run on 6653f03, whose benches repeat every figure
-of the run on a8064e3 above. Its benches add up to about 12,200 CPU-seconds for etaquad and 1,400 for etaquad_core,
-so the machine is busy from start to end. hold takes 331 to 374 s a corner, then bandwidth and linearity (282 to 319
-s) and core (262 to 310 s); the offset row's 30 seeds take 2,080 s together, and startup_tone, restart and hold 3,760
-s. The run on a8064e3 took 2500 s because 3 to 6 other simulations shared the machine. The runs before the accuracy
-study took 1177 to 1321 s with 11,400 CPU-seconds of benches; its settings and the new testbuf_loop bench cost about
-2,200 more, most of it in hold, bandwidth and tempco. The options tried for CI time are in doc/failures.rst.
+CI wall time on 8 cores: 1426 s (23.8 minutes) in the clean-clone run on ce09913 above, with 171 CPU-minutes in all,
+so the machine is busy from start to end. Earlier runs of the same benches, before that commit was made, took 1657 to
+1687 s, and 2500 s while 3 to 6 other simulations shared the machine. The runs before the accuracy study took 1177 to
+1321 s; its settings and the new testbuf_loop bench cost about 2,200 CPU-seconds more, most of it in hold, bandwidth
+and tempco. The options tried for CI time are in doc/failures.rst.
 
 Nothing is open: `signoff/pending` is empty, and both configurations end SIGNOFF PASS.
 
