@@ -21,7 +21,10 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: venv build/etaquad_seq.vvp build/gds/fg_core.gds
+DRAWN := fg_core mirror servo_amp zero averager
+GDS := $(DRAWN:%=build/gds/%.gds)
+
+build: venv build/etaquad_seq.vvp $(GDS)
 
 build/etaquad_seq.vvp: rtl/etaquad_seq.sv
 	mkdir -p build
@@ -47,11 +50,11 @@ inmux-ron: venv
 cmstep: build
 	$(SIGNOFF) sim $(CONFIG) cmstep --corner $(CORNERS) --out build/run-cmstep
 
-# fg_core drawn in sky130A, then checked and extracted by signoff
-layout: build/gds/fg_core.gds
+# the drawn blocks in sky130A, then checked and extracted by signoff
+layout: $(GDS)
 
-build/gds/fg_core.gds: layout/fg_core.py $(VENV)/ready
-	$(PYTHON) layout/fg_core.py
+build/gds/%.gds: layout/%.py layout/sky130.py $(VENV)/ready
+	$(PYTHON) $<
 
 # 3 ms records at ss_hot and ff_hot, refresh running and stopped, five mismatch seeds at ss_hot, and at
 # ff_hot the refresh stopped with the pair 50 nA high and low

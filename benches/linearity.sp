@@ -1,4 +1,4 @@
-linearity: 1 MHz tones of 60 to 600 mV peak, each read 5 tau after its step, output cascode margin at 600 mV, 160 us simulated
+linearity: 1 MHz tones of 60 to 600 mV peak, each read 5 tau after its step, output cascode V_SD at 600 mV, 160 us simulated
 .include $ROOT/benches/harness.inc
 
 .param fhf=1e6
@@ -12,7 +12,7 @@ Bcm_pin cm_pin 0 V = v(vdd)/2
 Bcm_bus cm_bus 0 V = v(vdd)/2
 
 .control
-save out outref xdut.iout xdut.xmirror.out_mid @m.xdut.xmirror.xpo2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save out outref xdut.iout xdut.xmirror.out_mid
 tran 5n 160u 0 10n
 let vo = v(out) - v(outref)
 meas tran out_v avg vo from=39u to=40u
@@ -37,10 +37,11 @@ meas tran out_v avg vo from=159u to=160u
 let amp_mv = 600
 print amp_mv
 
-* output cascode: V_SD above V_DSAT, least over the last 600 mV period
-let margin = v(xdut.xmirror.out_mid) - v(xdut.iout) - abs(@m.xdut.xmirror.xpo2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran cascode_margin min margin from=159u to=160u
-let cascode_margin_mv = 1000*cascode_margin
-print cascode_margin_mv
+* output cascode's V_SD, least over the last 600 mV period
+* The extracted mirror has no device names, so V_DSAT is not subtracted here.
+let cascode_vsd = v(xdut.xmirror.out_mid) - v(xdut.iout)
+meas tran cascode_vsd_min min cascode_vsd from=159u to=160u
+let cascode_vsd_mv = 1000*cascode_vsd_min
+print cascode_vsd_mv
 .endc
 .end

@@ -1,4 +1,4 @@
-servo: replica servo loop broken at vb by double injection, reset-switch gates driven by the bench, .ac from 10 Hz to 1 GHz with the gates tied and released, op-amp input margin at the operating point, no transient
+servo: replica servo loop broken at vb by double injection, reset-switch gates driven by the bench, .ac from 10 Hz to 1 GHz with the gates tied and released, op-amp tail voltage at the operating point, no transient
 
 * THE LOOP
 * The op-amp drives vbo and vz, iz inject at vb. Everything else is the detector's own wiring.
@@ -39,10 +39,11 @@ let dr_v = v(xtied_v.dr)
 let vb_v = v(xtied_v.vb)
 print dr_v vb_v
 
-* INPUT MARGIN
-* The op-amp's tail keeps V_DS above V_DSAT by this much at the loop's own dr level.
-let in_margin_mv = 1000*(v(xtied_v.xservo.tail) - @m.xtied_v.xservo.xmt1.msky130_fd_pr__nfet_01v8[vdsat])
-print in_margin_mv
+* TAIL VOLTAGE
+* The op-amp's tail V_DS at the loop's own dr level. The extracted op-amp has no device names, so V_DSAT is
+* not subtracted here.
+let tail_mv = 1000*v(xtied_v.xservo.tail)
+print tail_mv
 
 * LOOP GAIN
 * Middlebrook: the voltage injection gives Tv = A + r and the current injection (1 + A)/r, with r the ratio of the

@@ -328,3 +328,33 @@ Integration settings read the 10 MHz rows wrong
    that every step leaves on the floating gates, so a 2 ns step made startup_tone worse (-0.20%). Fix: each bench
    sets its own option from the accuracy study (Integration accuracy on the floating gates). The drift benches run
    reltol 1e-5 with xtrtol 21, which keeps the steps of reltol 3e-5 and costs no more.
+
+Zero block drawn: the track edges reached the held gates through the switches
+   The first drawing of the zero block ran each sample switch's track gate and each dummy's track_b gate
+   up about 14 um of stub beside the switch's iout or rep stub, 0.5 to 1 um away (1.45, 1.38, 1.37 and
+   0.86 fF between rep, iout and the two lines). track_b rises one inverter delay before track falls, so
+   its edge pushed charge into iout and rep while both sample switches were still closed, the charge ran
+   on to the held gates, and the dummies over-cancelled, B more than A. The block's own row zero_hold
+   read -0.69 mV at ff_hot against its 0.5 mV (the schematic -0.15 mV). Slow edges under the wiring load
+   were the first guess: moving the track logic next to the copies cut track and track_b from 28 to
+   20 fF and gave -0.54 mV, and two other bus orders gave -0.79 and -0.96 mV. Deleting only the four
+   coupling capacitors from the extraction left every corner within 0.03 mV. Fix: track and track_b run just above vss, so the stubs are 7 um
+   and the four couplings half as large. zero_hold now reads +0.05 to +0.19 mV (signoff run of
+   etaquad_zero, extracted).
+
+Drawn blocks beyond the latch-up distance
+   Magic's LU.2 and LU.3 flagged diffusion more than 15 um from a tap in three of the drawn blocks: the
+   mirror's 20 um single-finger upper devices, the op-amp's 16 um load pfets (22 um from the n-tap) and
+   the zero block's current-limit stack (24 um from the p-tap). Fix: tap segments between the mirror's
+   columns and a tap strip under its top track, an inner tap strip of each kind on the channel side of
+   the op-amp's rows, and a p-tap of the stack's own.
+
+Zero block drawn: a gate via on the substrate tap
+   A gate's via sat 0.4 um above its poly pad and touched the p-tap's li, which shorted cas_bias and rep
+   to vss in LVS. Fix: every gate via sits on its pad, and the routing channel starts 1.4 um above the row.
+
+Device probes lost on the extracted blocks
+   linearity printed the output cascode's V_SD less V_DSAT, and servo the op-amp tail's V_DS less
+   V_DSAT, both read from the schematic's device names. The extraction renumbers the devices, so once the
+   mirror and the op-amp were drawn those probes would have voided the runs. Fix: the two benches print
+   V_SD and V_DS alone (cascode_vsd_mv, tail_mv), and the V_DSAT figures stand on the schematic.

@@ -1,17 +1,4 @@
-from pathlib import Path
-
-import gdstk
-
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44),
-}
-TEXT = {"met1": (68, 5), "met3": (70, 5)}
-METALS = ["li", "met1", "met2", "met3", "met4"]
-CUTS = {"li": ("mcon", 0.17), "met1": ("via", 0.15), "met2": ("via2", 0.2), "met3": ("via3", 0.2)}
-PAD = {"li": 0.33, "met1": 0.32, "met2": 0.37, "met3": 0.5, "met4": 0.5}
+from sky130 import Sheet
 
 # DEVICES
 # Fingers are drawn as separate islands so that each device's two fingers can sit
@@ -56,42 +43,8 @@ BOTTOM_PLATE_Y = min(BUS_Y.values()) - 2.75 - PLATE
 COLUMN_X = [(c - 2.5) * PITCH for c in range(6)]
 EDGE_X = COLUMN_X[-1] + PLATE / 2 + 3.0
 
-cell = gdstk.Cell("fg_core")
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                             (snap(max(x0, x1)), snap(max(y0, y1))), *LAYERS[layer]))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, x, y, text):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
-
-
-def via(x, y, bottom, top):
-    """Cuts and landing pads from metal `bottom` up to metal `top`."""
-    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
-    for metal in levels:
-        square(metal, x, y, PAD[metal])
-    for metal in levels[:-1]:
-        cut, size = CUTS[metal]
-        square(cut, x, y, size)
-
-
-def contacts(x, y0, y1):
-    """A column of licons between y0 and y1, centred."""
-    count = int((y1 - y0 - 0.29) / 0.34) + 1
-    start = (y0 + y1) / 2 - (count - 1) * 0.17
-    for i in range(count):
-        square("licon", x, start + 0.34 * i, 0.17)
+sheet = Sheet("fg_core")
+box, square, label, via, contacts = sheet.box, sheet.square, sheet.label, sheet.via, sheet.contacts
 
 
 def transistor(x, name, flip):
@@ -231,8 +184,4 @@ box("met4", -EDGE_X - 1.0, bus_y["vba"] - 0.5, max(bottom_x["vba"]) + 1.0, bus_y
 box("met4", EDGE_X, bus_y["vb"] - 0.5, EDGE_X + 1.0, BUS_Y["vb"] + 0.25)
 via(EDGE_X + 0.5, BUS_Y["vb"], "met1", "met4")
 
-library = gdstk.Library("fg_core")
-library.add(cell)
-output = Path(__file__).resolve().parents[1] / "build" / "gds" / "fg_core.gds"
-output.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(output)
+sheet.write()

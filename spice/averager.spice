@@ -38,14 +38,4 @@ XFP2 boot fast_b ctop vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=
 XFD1 fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ driver
 XFD2 fast_b fast vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ driver
 
-* WIRE LOAD
-Cw_res1 res1 vss 2f
-Cw_res2 res2 vss 2f
-Cw_res3 res3 vss 2f
-Cw_res_end res_end vss 2f
-Cw_hold_b hold_b vss 2f
-Cw_clear_b clear_b vss 2f
-Cw_clear_on clear_on vss 2f
-Cw_ctop ctop vss 5f
-Cw_fast_b fast_b vss 2f
 .ends

@@ -39,16 +39,4 @@ XFD1 ref_mid dref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.
 XFD2 ref_mid dref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second unit
 XFD3 dref dref ref_mid vdd sky130_fd_pr__pfet_01v8_lvt L=1.4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ upper
 XFD4 dref dref ref_mid vdd sky130_fd_pr__pfet_01v8_lvt L=1.4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second unit
-
-* WIRE LOAD
-* The two-unit mid nodes get twice the load of the one-unit ones, so the
-* copies stay scaled during the 20 MHz current pulses.
-Cw_pair_mid pair_mid vss 4f
-Cw_out_mid out_mid vss 2f
-Cw_rep_mid rep_mid vss 4f
-Cw_sub_mid sub_mid vss 2f
-Cw_sub sub vss 3f
-Cw_sub_low sub_low vss 2f
-Cw_sink_low sink_low vss 2f
-Cw_ref_mid ref_mid vss 4f
 .ends

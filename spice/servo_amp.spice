@@ -38,15 +38,4 @@ XMIN up down vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.12
 XMIP up down vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ inverter
 XMOFF out down vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, discharges vb in a few us
 XMCUT stage1 up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the output pfets off
-
-* WIRE LOAD
-Cw_tail tail vss 3f
-Cw_source1 source1 vss 2f
-Cw_source2 source2 vss 2f
-Cw_mirror mirror vss 3f
-Cw_stage1 stage1 vss 5f
-Cw_zero_node zero_node vss 2f
-Cw_down down vss 2f
-Cw_weak weak vss 1f
-Cw_up up vss 2f
 .ends

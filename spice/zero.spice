@@ -113,39 +113,4 @@ XG8 pre_off pre_on vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 a
 XG9 boot pre_on iout vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of kOhm is enough against 1 us of PRECHARGE
 XG10 boot pre_off iout vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ conducts near the top of the out range
 
-* WIRE LOAD
-Cw_bias bias vss 2f
-Cw_bias_mid bias_mid vss 2f
-Cw_limit1 limit1 vss 2f
-Cw_limit2 limit2 vss 2f
-Cw_limit3 limit3 vss 2f
-Cw_limit4 limit4 vss 2f
-Cw_limit5 limit5 vss 2f
-Cw_limit6 limit6 vss 2f
-Cw_limit7 limit7 vss 2f
-Cw_cas_mid cas_mid vss 2f
-Cw_cas_bias cas_bias vss 3f
-Cw_cas_low cas_low vss 2f
-Cw_i0_mid i0_mid vss 2f
-Cw_rep rep vss 3f
-Cw_rep_low rep_low vss 2f
-Cw_a_low a_low vss 2f
-Cw_a_gate a_gate vss 5f
-Cw_b_low b_low vss 2f
-Cw_b_gate b_gate vss 5f
-Cw_b_drain b_drain vss 3f
-Cw_pd_mid pd_mid vss 2f
-Cw_po_mid po_mid vss 2f
-Cw_track track vss 3f
-Cw_track_b track_b vss 3f
-Cw_nand_low nand_low vss 1f
-Cw_rst_b rst_b vss 2f
-Cw_rst_on rst_on vss 3f
-Cw_pass_slow pass_slow vss 2f
-Cw_pass_b pass_b vss 2f
-Cw_pass pass vss 2f
-Cw_pre_b pre_b vss 2f
-Cw_pre_on pre_on vss 2f
-Cw_nor_mid nor_mid vss 1f
-Cw_pre_off pre_off vss 2f
 .ends

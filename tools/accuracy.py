@@ -58,7 +58,9 @@ def copy_project(folder, setting):
     subprocess.run(["tar", "-x"], cwd=folder, input=archive, check=True)
     (folder / "build/gds").mkdir(parents=True)
     subprocess.run(["iverilog", "-g2012", "-o", "build/etaquad_seq.vvp", "rtl/etaquad_seq.sv"], cwd=folder, check=True)
-    subprocess.run([sys.executable, "layout/fg_core.py"], cwd=folder, check=True)
+    for script in sorted((folder / "layout").glob("*.py")):
+        if script.name != "sky130.py":
+            subprocess.run([sys.executable, str(script.relative_to(folder))], cwd=folder, check=True)
     if setting is None:
         return
     method, reltol, step, xtrtol = setting

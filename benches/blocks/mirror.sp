@@ -39,7 +39,6 @@ Vtop iout_top 0 {vdd-0.35}
 
 .ic v(out)=0.3
 .save v(out) v(outref) v(dpair) v(dr) i(Vsense) i(Vtop) v(xmirror.out_mid) v(iout) v(xmirror_top.out_mid) v(iout_top)
-.save @m.xmirror.xpo2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xmirror_top.xpo2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
 tran 1n 46u 0 1n
@@ -57,14 +56,15 @@ meas tran itop_zero avg itop from=22u to=23u
 meas tran itop_fs avg itop from=45u to=46u
 let ratio_top = (itop_fs - itop_zero)/2u
 print ratio_top
-let headroom = v(xmirror.out_mid) - v(iout) - abs(@m.xmirror.xpo2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran margin_fs avg headroom from=45u to=46u
-let margin_mv = 1000*margin_fs
-print margin_mv
-let headroom_top = v(xmirror_top.out_mid) - v(iout_top) - abs(@m.xmirror_top.xpo2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran margin_top avg headroom_top from=45u to=46u
-let margin_top_mv = 1000*margin_top
-print margin_top_mv
+* The output cascode's V_SD; the extracted mirror has no device names, so ratio_top shows whether it holds.
+let vsd = v(xmirror.out_mid) - v(iout)
+meas tran vsd_fs avg vsd from=45u to=46u
+let vsd_mv = 1000*vsd_fs
+print vsd_mv
+let vsd_top = v(xmirror_top.out_mid) - v(iout_top)
+meas tran vsd_top_fs avg vsd_top from=45u to=46u
+let vsd_top_mv = 1000*vsd_top_fs
+print vsd_top_mv
 meas tran dpair_min min v(dpair) from=45u to=46u
 meas tran dr_zero avg v(dr) from=22u to=23u
 .endc
