@@ -110,8 +110,9 @@ model-temperature: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --at temp=-40,0,27,85,125 --out build/run-model-temperature
 	$(PYTHON) -m etaquad.records temperature build/run-model-temperature build/records
 
+# every configuration in signoff/, one after another
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -314,3 +314,43 @@ failing case, severity, the fix that went into the design, and the run that cove
      - 30-seed records of startup_tone and twopoint at tt, outside CI.
      - ``make mismatch``; the records in the datasheet
      - yes
+
+Drawn blocks
+------------
+
+The plan's layout table asks each drawn block for its own matching. No run measures matching itself: the
+simulator's mismatch has no gradient, so a drawing is checked by reading its script and picture against the
+table, by LVS, which proves that every unit sits on its nets, and by the block's own row on the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Block
+     - Matching as drawn
+     - Covering run
+   * - fg_core
+     - the six floating-gate devices and their twelve capacitor units point-symmetric about the row's
+       centre; the six reset switches mirrored at the centre between dummies
+     - etaquad_core in CI: DRC, LVS, extraction, row core, layout fault
+       fg_core_layout_swapped_replica_units
+   * - mirror
+     - lower units in one row, D FD1 RD1 PD1 PO1 RO1 PD2 RD2 FD2 D: the three diodes share the array's
+       centroid, the two single copies sit either side of it; each upper unit above its lower one; the
+       sink's halves side by side between dummies
+     - etaquad_mirror in CI: DRC, LVS, extraction, row mirror_ratio, layout fault
+       mirror_layout_swapped_output_unit (one output unit swapped with a reference diode unit, caught
+       by LVS)
+   * - zero
+     - copies A and B in two fingers each, A B B A between dummies; each copy's sample switch, dummy and
+       precharge switch mirrored about the block's axis; the two hold capacitors mirrored under the
+       copies; the hold nodes on their own tracks on the side away from the logic
+     - etaquad_zero in CI: DRC, LVS, extraction, row zero_hold (the held step of A against B)
+   * - servo_amp
+     - input pair in two fingers each, D M1 M2 M2 M1 D; degeneration in two series halves each, D RD1
+       RD2 RD2 RD1 D; load mirror mirrored between dummies; Miller capacitor beside the output pfets
+     - etaquad_servo_amp in CI: DRC, LVS, extraction, row servo_amp_pm
+   * - averager
+     - the four 124.4 um res_high_po segments side by side between two dummies; the four capacitor
+       units in one row on a common bottom plate; hold and clear switches at the outref end
+     - etaquad_averager in CI: DRC, LVS, extraction, row averager_pole

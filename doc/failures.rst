@@ -358,3 +358,38 @@ Device probes lost on the extracted blocks
    V_DSAT, both read from the schematic's device names. The extraction renumbers the devices, so once the
    mirror and the op-amp were drawn those probes would have voided the runs. Fix: the two benches print
    V_SD and V_DS alone (cascode_vsd_mv, tail_mv), and the V_DSAT figures stand on the schematic.
+
+Zero block drawn: rep coupled to the control lines of one sequence only
+   With the first drawing of the zero block extracted, the whole detector's residual at tt moved from
+   +0.30% to -0.03% of full scale and the hold step from -0.09% to +0.28%, and at ff_hot the step read
+   +0.50% with every drawn block extracted, on its limit. rep's bus sat high in the routing channel, so
+   its risers crossed the control buses: 0.30 fF to az, 0.27 fF to hold_zero, 0.54 fF to precharge and
+   0.43 fF to pre_b (3 fF to rst_on). az and hold_zero fall on one edge at start-up, and precharge
+   rises on the az edge only in a refresh, both while the twin's sample switch is still closed, so the
+   charge drawn from rep lands on b_gate. iout had almost none of that coupling, and the twin cannot
+   cancel an error that only one copy sees. Removing those capacitors from the extraction put back most
+   of both moves. Fix: iout and rep are the two lowest buses, under the vss bus on the substrate tap;
+   the logic sits past the replica diode; control gates that must pass rep or iout cross in met3 over
+   a vss met2 plate, since a bare met3 crossing still coupled 0.05 to 0.16 fF. Every coupling of rep and
+   iout to az, hold_zero, precharge, pre_b, rst, rst_b and en is now under 0.005 fF. With the zero block
+   alone extracted the residual reads +0.26% and the hold step -0.11% at tt (schematic +0.30% and
+   -0.09%).
+
+Averager drawn: the switch drivers' buses beside out and res_end
+   In the first drawing of the averager hold_b's bus lay beside res_end's (1.86 fF) and fast_b's beside
+   out's (2.08 fF). The hold switch's edge kicked out and the resistor by about half a mV at each
+   refresh, which moved the hold step at tt from -0.09% to -0.34%, and fast's edge 6 us before READY
+   left a tail that read as drift (-0.036% against 0.0015%). Fix: a static bus (boot, outref or vss)
+   between the drivers' outputs and out, ctop and res_end, out's top-plate strap over the static buses,
+   and every line stopped at its own link, so the links of out and res_end cross no switching line.
+   hold_b now couples 0.22 fF to out and 0.05 fF to res_end, fast_b 0.29 fF to out, and with the
+   averager alone extracted the drift reads -0.001% and the step -0.25% at tt. The rest of the step's
+   move was not traced to one capacitor.
+
+Planted circuit faults no longer reached the simulated netlist
+   Once the op-amp and the mirror were drawn, their extractions replaced their schematics in every bench,
+   so the two circuit faults, which patched only the schematics, changed nothing that was simulated and
+   were not caught. Fix: each fault patches the schematic and the layout script alike, as a slip in
+   the design's numbers would reach both, and the sign-off rebuilds the layout before it runs the row.
+   The Miller capacitor's slip is now 46 um instead of 64 um (a 6.4 um unit cannot hold the layout's
+   top-plate tab), and the pair diode loses a whole self-cascode unit, whose column holds dummies.

@@ -20,9 +20,11 @@ PITCH = 2.5
 
 # BUSES
 # nfets reach the buses below their row and pfets the buses above theirs; gates meet their tracks between the rows.
-N_BUSES = ["fast_b", "boot", "ctop", "out", "clear_on", "clear_b", "hold_b", "res_end", "outref", "vss"]
+# The switch drivers' outputs keep to one side of each group, so a static bus lies between them and out, ctop
+# and res_end: a driver edge on a neighbouring bus kicks out by a fraction of a mV through 2 fF.
+N_BUSES = ["hold_b", "clear_b", "clear_on", "fast_b", "boot", "ctop", "out", "outref", "res_end", "vss"]
 TRACKS = ["hold_b", "hold", "clear_on", "clear", "clear_b", "fast_b", "fast"]
-P_BUSES = ["fast_b", "out", "ctop", "boot", "clear_on", "clear_b", "hold_b", "vdd"]
+P_BUSES = ["out", "ctop", "boot", "fast_b", "clear_on", "clear_b", "hold_b", "vdd"]
 N_Y = {net: -1.0 - 0.8 * i for i, net in enumerate(N_BUSES)}
 TRACK_Y = {net: 3.0 + 0.8 * i for i, net in enumerate(TRACKS)}
 P_ROW_Y = 9.0
@@ -117,10 +119,17 @@ for net, y, well_tap in (("vss", N_Y["vss"], "psdm"), ("vdd", P_Y["vdd"], "nsdm"
 box("nwell", BUS_LEFT - 0.3, P_ROW_Y - 0.5, ROW_RIGHT + 0.3, P_Y["vdd"] + 0.6)
 
 # BUSES, TRACKS AND LINKS
+# Each line stops at its own link, so the links of out and res_end, furthest left, cross no switching line.
+def bus_left(net):
+    if net in ("vss", "vdd"):
+        return BUS_LEFT
+    return min(LINK_X.get(net, PITCH / 2), PITCH / 2 - 1.0) - 0.3
+
+
 for group in (N_Y, TRACK_Y, P_Y):
     for net, y in group.items():
         right = LINK_X["ctop"] + 0.5 if net == "ctop" else ROW_RIGHT
-        box("met1", BUS_LEFT, y - 0.16, right, y + 0.16)
+        box("met1", bus_left(net), y - 0.16, right, y + 0.16)
 for net, x in LINK_X.items():
     ys = [group[net] for group in (N_Y, TRACK_Y, P_Y) if net in group]
     for y in ys:
@@ -173,7 +182,7 @@ for dy in (0.0, 1.0):
 for x in CAP_X:
     box("capm", x - CAP / 2, CAP_Y - CAP / 2, x + CAP / 2, CAP_Y + CAP / 2)
 
-# top-plate tabs: out's unit faces the switches, the ctop units face the bank
+# top-plate tabs: out's unit faces the switches over the static buses, the ctop units face the bank
 tab_y = CAP_Y + CAP / 2 - 0.5
 for x in CAP_X[1:]:
     box("met4", x - 1.0, tab_y - 3.0, x + 1.0, plate_top + 2.5)
@@ -186,18 +195,19 @@ box("met2", LINK_X["ctop"] - 0.15, P_Y["ctop"], LINK_X["ctop"] + 0.15, ctop_y)
 via(LINK_X["ctop"], ctop_y, "met2", "met4")
 
 edge_x = CAP_X[0] - CAP / 2 + 0.5
-out_y = TRACK_Y["clear"]
+out_y = N_Y["outref"]
 box("met4", edge_x + 3.0, out_y - 1.0, LINK_X["out"] - 0.5, out_y + 1.0)
 for i in range(6):
     for j in range(4):
         square("via3", edge_x + 0.4 + 0.44 * i, out_y - 0.6 + 0.4 * j, 0.2)
 via(LINK_X["out"], out_y, "met2", "met4")
+box("met2", LINK_X["out"] - 0.15, out_y, LINK_X["out"] + 0.15, N_Y["out"])
 
 # PORTS
 for net in ("out", "outref", "boot", "vss"):
-    label("met1", BUS_LEFT + 0.3, N_Y[net], net)
+    label("met1", bus_left(net) + 0.2, N_Y[net], net)
 for net in ("hold", "clear", "fast"):
-    label("met1", BUS_LEFT + 0.3, TRACK_Y[net], net)
+    label("met1", bus_left(net) + 0.2, TRACK_Y[net], net)
 label("met1", BUS_LEFT + 0.3, P_Y["vdd"], "vdd")
 
 sheet.write()

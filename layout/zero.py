@@ -3,7 +3,8 @@ from sky130 import Sheet
 # DEVICES
 # A chain is one diffusion: nets alternate with (L, gate); None is an uncontacted node
 # between series gates. Wide devices of the schematic are split into parallel fingers.
-# The track logic sits beside the copies, so track and track_b stay short.
+# The n row is aligned at its top edge, so every stub into the channel is short. The logic
+# sits past the replica diode, clear of the quiet buses.
 CASCODES = [  # W, chain; cascodes of the copies, A B B A with dummies
     (4.0, ["vss", (2, "vss"), "vss"]),
     (4.0, ["a_low", (2, "cas_bias"), "iout"]),
@@ -28,17 +29,17 @@ COPIES = [
     (0.42, ["b_gate", (0.15, "rst_on"), "rep"]),
 ]
 N_ROW = CASCODES + COPIES + [
-    (0.42, ["vss", (0.5, "track_b"), "track"]),
-    (0.84, ["track_b", (0.5, "az"), None, (0.5, "pass_off"), "vss"]),
-    (0.42, ["vss", (0.5, "track"), "pre_on"]),
-    (0.42, ["vss", (0.5, "pre_b"), "pre_on"]),
-    (0.42, ["vss", (0.5, "pre_on"), "pre_off"]),
     (1.0, ["iout", (0.15, "pass"), "out"]),
     (0.42, ["boot", (0.15, "pre_on"), "iout"]),
     (2.0, ["vss", (4, "cas_bias"), "cas_low"]),
     (1.0, ["cas_low", (2, "cas_bias"), "cas_bias"]),
     (6.0, ["vss", (4, "rep"), "rep_low"]),
 ] + [(6.0, ["rep_low", (2, "cas_bias"), "rep"])] * 4 + [
+    (0.42, ["vss", (0.5, "track_b"), "track"]),
+    (0.84, ["track_b", (0.5, "az"), None, (0.5, "pass_off"), "vss"]),
+    (0.42, ["vss", (0.5, "track"), "pre_on"]),
+    (0.42, ["vss", (0.5, "pre_b"), "pre_on"]),
+    (0.42, ["vss", (0.5, "pre_on"), "pre_off"]),
     (0.42, ["vss", (0.5, "precharge"), "pre_b"]),
     (0.42, ["vss", (0.5, "rst"), "rst_b"]),
     (0.42, ["vss", (0.5, "rst_b"), "rst_on"]),
@@ -48,20 +49,20 @@ N_ROW = CASCODES + COPIES + [
     (0.42, ["vss", (0.5, "pass_b"), "pass"]),
     (0.42, ["vss", (0.5, "pass"), "pass_off"]),
 ]
-P_ROW = [
-    (0.42, ["vdd", (0.15, "en"), "bias"]),
+P_ROW = [  # rep's and iout's devices first, above the cascodes, where no control bus runs
+    (12.0, ["rep", (1, "bias"), None, (8, "bias"), "vdd"]),
+    (1.0, ["iout", (1, "b_drain"), None, (8, "b_drain"), "vdd"]),
+    (0.42, ["iout", (0.15, "pre_off"), "boot"]),
+    (1.0, ["iout", (0.15, "pass_b"), "out"]),
+    (1.0, ["b_drain", (1, "b_drain"), None, (8, "b_drain"), "vdd"]),
     (6.0, ["vdd", (8, "bias"), None, (1, "bias"), "bias"]),
     (1.0, ["vdd", (8, "bias"), None, (1, "bias"), "cas_bias"]),
+    (0.42, ["vdd", (0.15, "en"), "bias"]),
     (0.5, ["vdd", (0.5, "az"), "track_b"]),
     (0.5, ["vdd", (0.5, "pass_off"), "track_b"]),
     (1.0, ["vdd", (0.5, "track_b"), "track"]),
     (1.0, ["vdd", (0.5, "pre_b"), None, (0.5, "track"), "pre_on"]),
     (1.0, ["vdd", (0.5, "pre_on"), "pre_off"]),
-    (1.0, ["iout", (0.15, "pass_b"), "out"]),
-    (0.42, ["boot", (0.15, "pre_off"), "iout"]),
-    (1.0, ["vdd", (8, "b_drain"), None, (1, "b_drain"), "iout"]),
-    (1.0, ["vdd", (8, "b_drain"), None, (1, "b_drain"), "b_drain"]),
-    (12.0, ["vdd", (8, "bias"), None, (1, "bias"), "rep"]),
     (1.0, ["vdd", (0.5, "precharge"), "pre_b"]),
     (1.0, ["vdd", (0.5, "rst"), "rst_b"]),
     (1.0, ["vdd", (0.5, "rst_b"), "rst_on"]),
@@ -74,17 +75,23 @@ LIMIT_LENGTH, LIMIT_WIDTH, LIMIT_LINES = 15, 0.42, 4  # two gates a line, eight 
 
 # ROUTING
 # The hold nodes run below the n row, away from the channel and its logic; every
-# other net has a met1 bus in the channel between the rows, vss lowest on the substrate tap.
+# other net has a met1 bus in the channel between the rows. rep and iout run lowest,
+# under the vss bus on the substrate tap, so their stubs from the n row are short.
+# A control riser that must pass their buses jumps them in met3, and their stubs from
+# the p row come down in met3, so no control line runs beside them in met1 or met2.
 # track and track_b swing against each other, so a static net runs between them.
 # Both sit just above vss, so their stubs run only briefly beside the switches' iout and rep
 # stubs. Run higher, that coupling let track_b's rising edge push charge through the
 # still-closed switches, past what the dummies cancel.
-BUSES = ["bias", "cas_bias", "rep", "b_drain", "iout", "out", "boot", "cas_low", "rep_low", "a_low", "b_low",
-         "pass_off", "az", "rst", "rst_b", "rst_on", "hold_zero", "pass_slow", "pass_b", "pass", "precharge",
-         "pre_b", "pre_on", "pre_off", "track_b", "en", "track", "vss"]
+BUSES = ["bias", "pass_b", "pre_off", "cas_bias", "b_drain", "out", "boot", "cas_low", "rep_low", "a_low", "b_low",
+         "pass_off", "az", "rst", "rst_b", "rst_on", "hold_zero", "pass_slow", "pass", "precharge", "pre_b", "pre_on",
+         "track_b", "en", "track", "vss", "rep", "iout"]
+QUIET = {"rep", "iout"}
+STATIC = {"vss", "bias", "cas_bias", "b_drain", "out", "boot", "cas_low", "rep_low", "a_low", "b_low"}
 HOLD_Y = {"b_gate": -1.3, "a_gate": -2.1}
 N_TOP = max(item[0] for item in N_ROW if item != "delay cap")
 BUS_Y = {net: N_TOP + 1.4 + 0.7 * i for i, net in enumerate(reversed(BUSES))}
+JUMP_Y = BUS_Y["vss"] + 0.7
 P_BOTTOM = max(BUS_Y.values()) + 1.1
 TAP_Y = P_BOTTOM + max(width for width, _ in P_ROW) + 0.9
 PORTS = ["vdd", "vss", "iout", "out", "boot", "rst", "az", "hold_zero", "precharge", "en"]
@@ -96,18 +103,68 @@ CAP_TOP = -4.0
 sheet = Sheet("zero")
 box, square, label, via, contacts = sheet.box, sheet.square, sheet.label, sheet.via, sheet.contacts
 stubs = {}
+risers, chimneys, plates = [], {}, []
 
 
 def channel_stub(x, y, net, row):
+    if row == "p" and net in QUIET:
+        box("li", x - 0.085, y - 0.55, x + 0.085, y + 0.3)
+        via(x, y - 0.55, "li", "met3")
+        chimneys.setdefault(net, []).append(x)
+        return
     stubs.setdefault(net, []).append(x)
     if row == "n":
         box("li", x - 0.085, y - 0.4, x + 0.085, y)
-        via(x, y, "li", "met2")
-        box("met2", x - 0.1, y, x + 0.1, BUS_Y[net])
-        via(x, BUS_Y[net], "met1", "met2")
+        risers.append((x, y, net))
     else:
         box("li", x - 0.085, BUS_Y[net], x + 0.085, y + 0.3)
         via(x, BUS_Y[net], "li", "met1")
+
+
+def shield(x, y0, y1, net):
+    """A met2 plate on vss between a quiet bus and a control line passing over it in met3, clear
+    of the other nets' met2 risers; plates of neighbouring jumps merge."""
+    near = [rx - x for rx, ry, n in risers if n != net and rx not in jumped and ry < y1 and BUS_Y[n] > y0]
+    left = min([-d for d in near if d < 0] + [0.925]) - 0.325
+    right = min([d for d in near if d > 0] + [0.925]) - 0.325
+    plates.append([x - left, x + right, y0, y1])
+    via(x, BUS_Y["vss"], "met1", "met2")
+
+
+def riser(x, y, net, jump):
+    if jump:
+        # a gate beside a quiet contact moves its stack 0.4 um aside when the far side is free
+        quiet = [rx - x for rx, _, n in risers if n in QUIET and abs(rx - x) < 0.6]
+        step = -0.4 if quiet and quiet[0] > 0 else 0.4
+        if quiet and not any(0 < (rx - x) / step < 2.4 for rx, _, _ in risers):
+            box("li", min(x, x + step) - 0.165, y - 0.165, max(x, x + step) + 0.165, y + 0.165)
+            x += step
+        via(x, y, "li", "met3")
+        box("met3", x - 0.15, y, x + 0.15, JUMP_Y)
+        via(x, JUMP_Y, "met2", "met3")
+        box("met2", x - 0.1, JUMP_Y, x + 0.1, BUS_Y[net])
+        shield(x, y + 0.35, BUS_Y["vss"] + 0.2, net)
+    else:
+        via(x, y, "li", "met2")
+        box("met2", x - 0.1, y, x + 0.1, BUS_Y[net])
+    via(x, BUS_Y[net], "met1", "met2")
+
+
+def chimney(net, xs):
+    """The p row stubs of a quiet net joined in met3 and taken down, over a vss plate, between two
+    n row risers where no control bus runs."""
+    top = P_BOTTOM - 0.55
+    edges = sorted({rx for rx, _, _ in risers})
+    gaps = [(a + b) / 2 for a, b in zip(edges, edges[1:]) if b - a > 1.0]
+    controls = [(min(nx) - 3.0, max(nx) + 3.0) for n, nx in stubs.items() if n in BUS_Y and n not in QUIET | STATIC]
+    gaps = [gx for gx in gaps if min(abs(gx - x) for x in xs) > 0.8 and not any(a < gx < b for a, b in controls)]
+    land = min(gaps, key=lambda gx: abs(gx - sum(xs) / len(xs)))
+    stubs[net].append(land)
+    box("met3", min(xs + [land]) - 0.15, top - 0.15, max(xs + [land]) + 0.15, top + 0.15)
+    box("met3", land - 0.15, BUS_Y[net], land + 0.15, top)
+    via(land, BUS_Y[net], "met1", "met3")
+    shield(land, BUS_Y["vss"] - 0.2, P_BOTTOM - 0.9, net)
+    return min(xs + [land]), max(xs + [land])
 
 
 def far_stub(x, y, net, row):
@@ -175,7 +232,7 @@ for device in N_ROW:
         continue
     if device is COPIES[0]:
         copies_left = x
-    x = chain(x, 0, device[0], device[1], "n") + 0.27
+    x = chain(x, N_TOP - device[0], device[0], device[1], "n") + 0.27
     if device is COPIES[-1]:
         axis = (copies_left + x - 0.27) / 2
 n_right = x - 0.27
@@ -258,6 +315,22 @@ box("met3", axis - offset - plate / 2, CAP_TOP - plate, edge_x + 0.25, CAP_TOP)
 box("met3", edge_x - 0.25, CAP_TOP - 1.0, edge_x + 0.25, BUS_Y["vss"])
 via(edge_x, BUS_Y["vss"], "met1", "met3")
 stubs["vss"].append(edge_x)
+
+# ROUTES
+quiet_spans = [(min(stubs[n]) - 1, max(stubs[n]) + 1) for n in QUIET]
+jumped = [x for x, _, net in risers if net not in QUIET | STATIC and any(a < x < b for a, b in quiet_spans)]
+for x, y, net in risers:
+    riser(x, y, net, x in jumped)
+spans = sorted(chimney(net, xs) for net, xs in chimneys.items())
+assert spans[0][1] + 0.6 < spans[1][0], spans
+merged = []
+for plate in sorted(plates):
+    if merged and merged[-1][2:] == plate[2:] and plate[0] < merged[-1][1] + 0.3:
+        merged[-1][1] = max(merged[-1][1], plate[1])
+    else:
+        merged.append(plate)
+for left, right, y0, y1 in merged:
+    box("met2", left, y0, right, y1)
 
 # BUSES AND SUBSTRATE TAP
 for net, xs in stubs.items():

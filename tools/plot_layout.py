@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCK = sys.argv[1] if len(sys.argv) > 1 else "fg_core"
 GDS = ROOT / "build" / "gds" / f"{BLOCK}.gds"
 PNG = ROOT / "doc" / f"{BLOCK}_layout.png"
-SIZE = {"fg_core": (900, 460)}
+SIZE = {"fg_core": (900, 460), "averager": (900, 300)}
 
 # layer, colour, stipple index (0 solid, 1 hollow)
 STYLE = [
