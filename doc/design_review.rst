@@ -342,9 +342,11 @@ table, by LVS, which proves that every unit sits on its nets, and by the block's
        mirror_layout_swapped_output_unit (one output unit swapped with a reference diode unit, caught
        by LVS)
    * - zero
-     - copies A and B in two fingers each, A B B A between dummies; each copy's sample switch, dummy and
-       precharge switch mirrored about the block's axis; the two hold capacitors mirrored under the
-       copies; the hold nodes on their own tracks on the side away from the logic
+     - copies A and B in two fingers each, A B B A between dummies, and the replica diode that sets
+       their precharge level in the same finger unit; each copy's sample switch, dummy and precharge
+       switch mirrored about the block's axis; the two hold capacitors mirrored under the copies; the
+       hold nodes on their own tracks on the side away from the logic; iout and rep below the vss bus,
+       shielded from the control lines
      - etaquad_zero in CI: DRC, LVS, extraction, row zero_hold (the held step of A against B)
    * - servo_amp
      - input pair in two fingers each, D M1 M2 M2 M1 D; degeneration in two series halves each, D RD1
@@ -352,5 +354,6 @@ table, by LVS, which proves that every unit sits on its nets, and by the block's
      - etaquad_servo_amp in CI: DRC, LVS, extraction, row servo_amp_pm
    * - averager
      - the four 124.4 um res_high_po segments side by side between two dummies; the four capacitor
-       units in one row on a common bottom plate; hold and clear switches at the outref end
+       units in one row on a common bottom plate; the hold switch at res_end's head, so the long wire
+       to the row carries outref; the clear switch in the row beside its drivers
      - etaquad_averager in CI: DRC, LVS, extraction, row averager_pole

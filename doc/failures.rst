@@ -383,8 +383,19 @@ Averager drawn: the switch drivers' buses beside out and res_end
    between the drivers' outputs and out, ctop and res_end, out's top-plate strap over the static buses,
    and every line stopped at its own link, so the links of out and res_end cross no switching line.
    hold_b now couples 0.22 fF to out and 0.05 fF to res_end, fast_b 0.29 fF to out, and with the
-   averager alone extracted the drift reads -0.001% and the step -0.25% at tt. The rest of the step's
-   move was not traced to one capacitor.
+   averager alone extracted the drift reads -0.001% and the step -0.25% at tt.
+
+Averager drawn: the hold switch 35 um of wire away from res_end
+   The hold switch sat in the transistor row, so res_end ran 37 um on met2 from the resistor's head to
+   it and along a bus, 10 fF in all, 2.6 fF of it beside out's link. That wire is on the floating side
+   of the switch: while hold is high res_end charges to V(out) from the held capacitor, and at the exit
+   it pulls out down again through its coupling, about 0.017% of full scale per fF. With the averager
+   alone extracted the dip after a refresh exit read -0.32% at ff_hot against -0.14% on the schematic,
+   and became the hold step's worst window (the schematic's is the late settle, +0.18%). Removing
+   res_end's capacitors from the extraction gave back the schematic's figures at ss_hot and ff_hot, and
+   the gate drive's couplings moved nothing. Fix: the switch sits at res_end's head with a substrate
+   tap of its own, and the long wire down to the row carries outref, which the host drives. res_end
+   now carries 0.65 fF.
 
 Planted circuit faults no longer reached the simulated netlist
    Once the op-amp and the mirror were drawn, their extractions replaced their schematics in every bench,
@@ -393,3 +404,13 @@ Planted circuit faults no longer reached the simulated netlist
    the design's numbers would reach both, and the sign-off rebuilds the layout before it runs the row.
    The Miller capacitor's slip is now 46 um instead of 64 um (a 6.4 um unit cannot hold the layout's
    top-plate tab), and the pair diode loses a whole self-cascode unit, whose column holds dummies.
+
+Zero block drawn: the replica diode in another finger unit than the copies
+   The copies were drawn in W = 1 um fingers (A B B A), the replica diode that precharges both hold
+   nodes as one W = 6 um finger. The kit's models give a W = 1 finger another current per width than a
+   W = 6 one, so the precharge level no longer matched the level a copy needs, and at ss_hot, where I0
+   is about 0.1 uA on 1.2 pF, tracking did not settle from it within ZERO. With the zero block alone
+   extracted the residual at ss_hot read 0.78% against 0.43% on the schematic; merging the copies'
+   fingers in the extracted netlist gave 0.50%, and removing every capacitor group at most 0.04%.
+   Fix: the replica diode is six W = 1 um fingers and its cascode six W = 4 um fingers, the copies' own
+   units. The residual at ss_hot then reads 0.47%.

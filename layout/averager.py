@@ -7,7 +7,6 @@ box, square, label, via, contacts = sheet.box, sheet.square, sheet.label, sheet.
 # Columns hold an nfet under a pfet that shares its gate net, so one poly line serves both.
 # kind, W, L, gate, drain, source
 COLUMNS = [
-    (("n", 1.0, 0.15, "hold_b", "res_end", "outref"), None),
     (("n", 0.42, 0.15, "hold", "hold_b", "vss"), ("p", 1.0, 0.15, "hold", "hold_b", "vdd")),
     (("n", 1.0, 0.15, "clear_on", "out", "outref"), None),
     (("n", 0.42, 0.15, "clear", "clear_b", "vss"), ("p", 0.84, 0.15, "clear", "clear_b", "vdd")),
@@ -20,9 +19,9 @@ PITCH = 2.5
 
 # BUSES
 # nfets reach the buses below their row and pfets the buses above theirs; gates meet their tracks between the rows.
-# The switch drivers' outputs keep to one side of each group, so a static bus lies between them and out, ctop
-# and res_end: a driver edge on a neighbouring bus kicks out by a fraction of a mV through 2 fF.
-N_BUSES = ["hold_b", "clear_b", "clear_on", "fast_b", "boot", "ctop", "out", "outref", "res_end", "vss"]
+# The switch drivers' outputs keep to one side of each group, so a static bus lies between them and out and
+# ctop: a driver edge on a neighbouring bus kicks out by a fraction of a mV through 2 fF.
+N_BUSES = ["hold_b", "clear_b", "clear_on", "fast_b", "boot", "ctop", "out", "outref", "vss"]
 TRACKS = ["hold_b", "hold", "clear_on", "clear", "clear_b", "fast_b", "fast"]
 P_BUSES = ["out", "ctop", "boot", "fast_b", "clear_on", "clear_b", "hold_b", "vdd"]
 N_Y = {net: -1.0 - 0.8 * i for i, net in enumerate(N_BUSES)}
@@ -33,13 +32,13 @@ ROW_RIGHT = PITCH * len(COLUMNS)
 
 # met2 links between the three bus groups, left of the rows except ctop, which heads for the capacitors
 LINK_X = {"hold_b": -0.8, "clear_b": -1.6, "clear_on": -2.4, "fast_b": -3.2, "boot": -4.0, "out": -4.8,
-          "res_end": -5.6, "ctop": ROW_RIGHT + 1.0}
+          "outref": -8.4, "ctop": ROW_RIGHT + 1.0}
 BUS_LEFT = -6.6
 VSS_X = -7.6
 
 # RESISTOR BANK
 # Four 124.4 um segments between two dummies, each head a 0.19 x 2 um contact. Segments alternate in
-# direction, so out and res_end both leave at the left end, beside the switches.
+# direction, so out and res_end both leave at the left end.
 SEGMENT = 124.4
 STRIP = 1.2
 BODY_X = -4.0
@@ -94,7 +93,7 @@ def strip(y, ends):
         box("licon", edge, y - 0.095, edge + 2.0 * outward, y + 0.095)
         box("li", edge + 0.08 * -outward, y - 0.175, edge + 2.08 * outward, y + 0.175)
     for net, edge, outward in ((ends[0], x0, -1), (ends[1], x1, 1)):
-        if net in ("out", "res_end", "dummy"):
+        if net in ("out", "dummy"):
             for i in range(6):
                 square("mcon", edge + outward * (0.095 + 0.36 * i), y, 0.17)
             box("met1", edge - 0.055 * outward, y - 0.145, edge + 2.05 * outward, y + 0.145)
@@ -119,7 +118,7 @@ for net, y, well_tap in (("vss", N_Y["vss"], "psdm"), ("vdd", P_Y["vdd"], "nsdm"
 box("nwell", BUS_LEFT - 0.3, P_ROW_Y - 0.5, ROW_RIGHT + 0.3, P_Y["vdd"] + 0.6)
 
 # BUSES, TRACKS AND LINKS
-# Each line stops at its own link, so the links of out and res_end, furthest left, cross no switching line.
+# Each line stops at its own link, so the links of out and outref, furthest left, cross no switching line.
 def bus_left(net):
     if net in ("vss", "vdd"):
         return BUS_LEFT
@@ -152,11 +151,50 @@ for k in range(1, 4):
     edge, outward = (BODY_X + SEGMENT, 1) if k % 2 else (BODY_X, -1)
     box("li", edge + 0.5 * outward, y, edge + 1.5 * outward, y + STRIP)
 
-# out and res_end drop from their left heads onto their links
-for net, k in (("out", 1), ("res_end", 4)):
-    y = BANK_Y + STRIP * k
-    via(LINK_X[net], y, "met1", "met2")
-    box("met2", LINK_X[net] - 0.15, P_Y.get(net, N_Y[net]), LINK_X[net] + 0.15, y)
+# out drops from its left head onto its link
+out_head_y = BANK_Y + STRIP
+via(LINK_X["out"], out_head_y, "met1", "met2")
+box("met2", LINK_X["out"] - 0.15, P_Y["out"], LINK_X["out"] + 0.15, out_head_y)
+
+# HOLD SWITCH
+# While hold is high res_end floats and charges to V(out) from the held capacitor, so every fF on it costs
+# about 0.017% of full scale at each refresh. The switch therefore sits at res_end's head, and the long wire
+# down to the row carries outref, which the host drives.
+switch_x, switch_y = BODY_X - 3.065, BANK_Y + STRIP * 4
+gate_y = switch_y - 1.0
+box("diff", switch_x - 0.365, switch_y - 0.5, switch_x + 0.365, switch_y + 0.5)
+box("nsdm", switch_x - 0.49, switch_y - 0.625, switch_x + 0.49, switch_y + 0.625)
+for cx in (switch_x - 0.215, switch_x + 0.215):
+    contacts(cx, switch_y - 0.5, switch_y + 0.5)
+    box("li", cx - 0.085, switch_y - 0.58, cx + 0.085, switch_y + 0.58)
+box("li", switch_x + 0.13, switch_y - 0.085, BODY_X - 2.0, switch_y + 0.085)
+via(switch_x - 0.215, switch_y, "li", "met1")
+box("met1", LINK_X["outref"], switch_y - 0.16, switch_x - 0.215, switch_y + 0.16)
+via(LINK_X["outref"], switch_y, "met1", "met2")
+box("met2", LINK_X["outref"] - 0.15, N_Y["outref"], LINK_X["outref"] + 0.15, switch_y)
+box("poly", switch_x - 0.075, gate_y, switch_x + 0.075, switch_y + 0.63)
+gate_contact_x = switch_x
+box("poly", gate_contact_x - 0.165, gate_y - 0.165, gate_contact_x + 0.165, gate_y + 0.165)
+square("licon", gate_contact_x, gate_y, 0.17)
+square("npc", gate_contact_x, gate_y, 0.37)
+via(gate_contact_x, gate_y, "li", "met1")
+
+# its own substrate tap, on the upper dummy's vss line
+tap_y = switch_y + 1.15
+box("tap", switch_x - 0.25, tap_y - 0.25, switch_x + 0.25, tap_y + 0.25)
+box("psdm", switch_x - 0.375, tap_y - 0.375, BODY_X - 2.4, tap_y + 0.375)
+square("licon", switch_x, tap_y, 0.17)
+via(switch_x, tap_y, "li", "met1")
+
+# hold_b rises from its link, crosses to the left on met3 under the bank and comes down to the gate
+hold_x, hold_y = LINK_X["outref"] - 1.0, CAP_Y + CAP / 2 + 3.0
+box("met2", LINK_X["hold_b"] - 0.15, P_Y["hold_b"], LINK_X["hold_b"] + 0.15, hold_y)
+via(LINK_X["hold_b"], hold_y, "met2", "met3")
+box("met3", hold_x - 0.25, hold_y - 0.25, LINK_X["hold_b"] + 0.25, hold_y + 0.25)
+via(hold_x, hold_y, "met2", "met3")
+box("met2", hold_x - 0.15, hold_y, hold_x + 0.15, gate_y)
+via(hold_x, gate_y, "met1", "met2")
+box("met1", hold_x, gate_y - 0.16, gate_contact_x, gate_y + 0.16)
 
 # dummies to vss, on the left through a met2 rail and on the right through the capacitor plate
 for y in (BANK_Y, bank_top):

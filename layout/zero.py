@@ -2,7 +2,10 @@ from sky130 import Sheet
 
 # DEVICES
 # A chain is one diffusion: nets alternate with (L, gate); None is an uncontacted node
-# between series gates. Wide devices of the schematic are split into parallel fingers.
+# between series gates. Wide devices of the schematic are split into parallel fingers. The replica
+# diode, which sets both hold nodes' precharge level, is drawn in the copies' own finger units: with
+# one W = 6 finger against the copies' W = 1 fingers the precharge missed by enough to move the
+# residual by 0.3% of full scale at ss_hot.
 # The n row is aligned at its top edge, so every stub into the channel is short. The logic
 # sits past the replica diode, clear of the quiet buses.
 CASCODES = [  # W, chain; cascodes of the copies, A B B A with dummies
@@ -33,8 +36,7 @@ N_ROW = CASCODES + COPIES + [
     (0.42, ["boot", (0.15, "pre_on"), "iout"]),
     (2.0, ["vss", (4, "cas_bias"), "cas_low"]),
     (1.0, ["cas_low", (2, "cas_bias"), "cas_bias"]),
-    (6.0, ["vss", (4, "rep"), "rep_low"]),
-] + [(6.0, ["rep_low", (2, "cas_bias"), "rep"])] * 4 + [
+] + [(1.0, ["vss", (4, "rep"), "rep_low"])] * 6 + [(4.0, ["rep_low", (2, "cas_bias"), "rep"])] * 6 + [
     (0.42, ["vss", (0.5, "track_b"), "track"]),
     (0.84, ["track_b", (0.5, "az"), None, (0.5, "pass_off"), "vss"]),
     (0.42, ["vss", (0.5, "track"), "pre_on"]),
