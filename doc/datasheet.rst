@@ -82,11 +82,14 @@ the corners that the row states, typical is tt. Full scale is the output at 600 
 
 Sources:
 
-- *extracted core*: fg_core extracted from its layout (capacitance only), the other blocks as schematics with
-  junction areas and estimated wire loads, the sequencer in Icarus through d_cosim;
+- *extracted*: fg_core, mirror, servo_amp, zero and averager extracted from their layouts (capacitance only),
+  inmux, testbuf, bias and rstboost as schematics with junction areas and estimated wire loads, the sequencer in
+  Icarus through d_cosim;
+- *extracted core*: fg_core alone extracted and the other blocks as schematics with junction areas and estimated
+  wire loads, for the records made before the other four blocks were drawn;
 - *model*: the Verilog-A model, its parameters fitted at each corner from block runs.
 
-Runs: **CI** is the clean-clone run of `.ci/run` on commit ce09913, in which both sign-off configurations ended
+Runs: **CI** is the clean-clone run of `.ci/run` on commit 61b1e66, in which every sign-off configuration ended
 SIGNOFF PASS; it ran every row below at its corners, the model's agreement included. The benches that read a 10 MHz
 level or a drift under the tone set their own integration options (Integration accuracy on the floating gates).
 **make model** is `make model` on the sources of commit 37067c9 (build/run-model), whose pair and averager fits the
@@ -109,28 +112,28 @@ model records from its parameters.
      - 420 mV
      -
      - ≥ 400 mV at tt
-     - extracted core
+     - extracted
      - CI, function
    * - Exponent of the output law, 150 to 600 mV at 10 MHz
      - 1.912
-     - 1.940
-     - 1.977
+     - 1.941
+     - 1.989
      - 1.8 to 2.2
-     - extracted core
+     - extracted
      - CI, function
    * - Exponent, function deck around the extracted fg_core alone
-     - 1.912
+     - 1.914
      - 1.940
-     - 1.977
+     - 1.976
      - 1.8 to 2.2
-     - extracted core
+     - extracted
      - CI, core
    * - Deviation from the fitted square law, 60 to 600 mV (7 tones at 1 MHz)
-     - 0.65%
+     - 0.61%
      - 1.43%
-     - 2.27%
+     - 2.28%
      - ≤ 6% of full scale
-     - extracted core
+     - extracted
      - CI, linearity
    * - Deviation from the fitted square law, 60 to 600 mV in 5 mV steps at 1 MHz
      - 0.29%
@@ -140,60 +143,60 @@ model records from its parameters.
      - model
      - make model-linearity
    * - Residual at zero input
-     - 0.24%
-     - 0.31%
-     - 0.48%
+     - 0.26%
+     - 0.30%
+     - 0.46%
      - within ±2% of full scale
-     - extracted core
+     - extracted
      - CI, residual
    * - Equivalent input at zero input, 3σ of 30 fixed mismatch seeds at tt
      -
-     - 28.7 mV
+     - 29.2 mV
      -
      - ≤ 40 mV
-     - extracted core
+     - extracted
      - CI, offset
    * - 10 MHz against 100 kHz output, 300 and 600 mV, ss_hot and ff_cold
      - −0.19 dB
      -
-     - −0.08 dB
+     - −0.13 dB
      - within ±1 dB
-     - extracted core
+     - extracted
      - CI, bandwidth
    * - 10 MHz prediction from two test-mode DC points at atout − atref
-     - −0.22 dB
+     - −0.16 dB
      - −0.04 dB
-     - 0.04 dB
+     - 0.05 dB
      - within ±1 dB
-     - extracted core
+     - extracted
      - CI, twopoint
    * - Supply current, vdd and ibias, full-scale input
      -
-     - 113.7 µA
+     - 113.8 µA
      -
      - ≤ 140 µA at tt
-     - extracted core
+     - extracted
      - CI, function
    * - Standby current into vdd, en low, ibias removed
-     - 0.010 µA
-     - 0.014 µA
+     - 0.011 µA
+     - 0.016 µA
      - 3.36 µA (ff_hot)
      - ≤ 1 µA at tt
-     - extracted core
+     - extracted
      - CI, standby
    * - Gain change from 0 to 85 °C at tt
      -
      - −25.4% (missed)
      -
      - within ±25% (stretch)
-     - extracted core
+     - extracted
      - CI, tempco
    * - Servo phase margin, worse of gates tied and released
      - 62.5°
-     - 71.5°
-     - 82.3°
+     - 71.6°
+     - 82.4°
      - ≥ 55°
-     - extracted core
+     - extracted
      - CI, servo
    * - Phase margin of the tester buffers and the boot copy, worst of six loads and three input levels
      - 57.7°
@@ -207,76 +210,104 @@ model records from its parameters.
      - 18.32 µs
      - 18.32 µs
      - ≤ 20 µs
-     - extracted core
+     - extracted
      - CI, startup
    * - Output at READY against 30 µs later, zero input
-     - −0.05%
      - −0.02%
      - −0.01%
+     - 0.00%
      - within ±1%
-     - extracted core
+     - extracted
      - CI, startup
    * - Output at READY against 40 µs later, full-scale tone from before enable
-     - −0.36%
-     - −0.03%
-     - −0.03%
-     - within ±1%
-     - extracted core
-     - CI, startup_tone
-   * - Same, after a change from test to normal mode
-     - −0.35%
+     - −0.40%
      - −0.06%
      - −0.04%
      - within ±1%
-     - extracted core
+     - extracted
+     - CI, startup_tone
+   * - Same, after a change from test to normal mode
+     - −0.40%
+     - −0.06%
+     - −0.04%
+     - within ±1%
+     - extracted
      - CI, restart
    * - READY after a change of test
      - 18.32 µs
      - 18.32 µs
      - 18.32 µs
      - ≤ 20 µs
-     - extracted core
+     - extracted
      - CI, restart
    * - READY again after a 50 ns en dropout (READY falls at every corner)
      - 18.37 µs
      - 18.37 µs
      - 18.37 µs
      - ≤ 20 µs
-     - extracted core
+     - extracted
      - CI, dropout
    * - Output drift over one 200 µs refresh period
-     - −0.03%
-     - 0.02%
-     - 0.10%
+     - −0.22%
+     - 0.03%
+     - 0.12%
      - within ±0.5%
-     - extracted core
+     - extracted
      - CI, hold
    * - Output step after a refresh exit, full-scale tone
-     - −0.26%
-     - −0.15%
+     - −0.23%
      - −0.14%
+     - 0.28%
      - within ±0.5%
-     - extracted core
+     - extracted
      - CI, hold
    * - Largest current into a parked input or test-bus pin
      - 0.000 µA
      - 0.000 µA
      - 0.167 µA
      - ≤ 1 µA
-     - extracted core
+     - extracted
      - CI, blk_inmux
    * - Model against transistors, 300 mV peak at 10 MHz
-     - −0.04 dB
-     - 0.01 dB
-     - 0.11 dB
+     - −0.02 dB
+     - 0.03 dB
+     - 0.12 dB
      - within ±0.5 dB
-     - model and extracted core
+     - model and extracted
      - CI, model
 
-Every transistor figure holds the drawn fg_core, the rows that the specification states on the schematic or on
-transistors (offset, twopoint, supply) included. The figures of the core row come from
-`signoff/etaquad_core.toml`, which ended SIGNOFF PASS in the CI run. The model figures of `make model` and of the CI
+Every transistor figure of the CI run holds the five drawn blocks, the rows that the specification states on the
+schematic or on transistors (offset, twopoint, supply) included. The figures of the core row come from
+`signoff/etaquad_core.toml`, and those of the four blocks' own rows from their configurations (Layout), all of which
+ended SIGNOFF PASS in the CI run. The model figures of `make model` and of the CI
 run are equal.
+
+Layout
+------
+
+Five blocks are drawn, each by a short gdstk script in ``layout/`` on the shared layer table of
+``layout/sky130.py``, and each has its own sign-off configuration with DRC (KLayout and Magic), LVS (netgen), a
+capacitance-only extraction and one row read from a short bench of that block alone on its extraction. The figures
+are from the CI run, worst corner first, all on the extracted layout.
+
+==========  ============  ========================================================  ==============  ============
+Block       Size, µm      Own row                                                   Limit           CI, extracted
+==========  ============  ========================================================  ==============  ============
+fg_core     162.6 × 83.7  exponent of the function deck around the core alone       1.8 to 2.2      1.914 to 1.976
+mirror      95.2 × 51.7   change of iout over a 2 µA step of the pair current       0.45 to 0.55    0.498 to 0.517
+servo_amp   143.6 × 64.7  phase margin as a unity-gain follower on 9 pF             ≥ 55°           104.1° to 119.3°
+zero        136.8 × 67.3  held step of copy A less copy B when tracking ends        ±0.5 mV         −0.045 to 0.083 mV
+averager    150.5 × 40.4  pole of R and C with the hold switch closed               ≥ 35 kHz        37.3 to 64.7 kHz
+==========  ============  ========================================================  ==============  ============
+
+The matching that each drawing holds is listed in the design review (Drawn blocks). The four other blocks (inmux,
+testbuf, bias, rstboost) are schematics with estimated wire loads.
+
+.. image:: fg_core_layout.png
+.. image:: mirror_layout.png
+.. image:: servo_amp_layout.png
+.. image:: zero_layout.png
+.. image:: averager_layout.png
 
 Mismatch
 --------
@@ -360,19 +391,19 @@ sequencer. `make model` runs three block runs at each corner and fits each param
 =========  =======  =======  =======  =======  =======
 Parameter  tt       ss_hot   ff_cold  ss_cold  ff_hot
 =========  =======  =======  =======  =======  =======
-β, µA/V²   124.0    140.0    120.8    110.2    176.1
-k_eq       0.500    0.495    0.552    0.542    0.504
+β, µA/V²   124.3    141.7    120.8    110.3    179.6
+k_eq       0.501    0.496    0.553    0.543    0.505
 n          1.36     1.32     1.65     1.57     1.39
-θ, 1/V     1.64     3.11     1.12     0.97     3.96
-vbias, mV  −13.9    −49.9    −7.0     0.2      −69.0
-kmirror    0.516    0.514    0.518    0.508    0.523
+θ, 1/V     1.65     3.17     1.12     0.97     4.08
+vbias, mV  −14.2    −50.9    −7.2     0.0      −70.5
+kmirror    0.516    0.513    0.518    0.508    0.523
 rout, kΩ   500.0    585.1    428.3    535.2    468.0
-voffset    1.20 mV  1.46 mV  2.29 mV  1.26 mV  1.04 mV
-pole, kHz  49.3     37.5     65.1     41.1     59.5
-agree, dB  0.01     0.11     −0.04    0.09     −0.03
+voffset    1.21 mV  1.47 mV  2.19 mV  1.40 mV  0.83 mV
+pole, kHz  49.0     37.4     64.7     40.9     59.1
+agree, dB  0.03     0.12     −0.02    0.10     −0.01
 =========  =======  =======  =======  =======  =======
 
-The parameters are those of the model bench in the CI run on ce09913, whose detector run takes trap at reltol 1e-5.
+The parameters are those of the model bench in the CI run on 61b1e66, whose detector run takes trap at reltol 1e-5.
 Under gear at 1e-4 the same run had read the transistor output at ss_hot 0.2 dB lower (agree 0.29 dB).
 
 β and θ trade against each other in the fit: at 125 °C the fit puts a larger θ against a larger β, so the pair's

@@ -56,7 +56,9 @@ failing case, severity, the fix that went into the design, and the run that cove
        output cascode.
      - major
      - Full scale about 0.5 V at tt (500 kOhm, 6.4 pF); self-cascoded lvt mirror output.
-     - linearity prints the output cascode's margin at 600 mV (cascode_margin_mv) at every corner
+     - linearity prints the output cascode's V_SD at 600 mV (cascode_vsd_mv) at every corner; its
+       margin over V_DSAT (cascode_margin_mv) needs the schematic's device names and was last read on the
+       schematic (369 mV at ss_cold, CI run on ce09913)
      - yes
    * - R6
      - Two linearity budgets were set before the fit and could not both be met.
@@ -93,7 +95,9 @@ failing case, severity, the fix that went into the design, and the run that cove
      - At ss, -40 C a pfet_01v8 diode at 55 nA leaves dr too low for an nfet input pair.
      - major
      - dr, dref and dpair diodes are pfet_01v8_lvt; the op-amp's pair is nfet_01v8_lvt.
-     - servo prints the tail's V_DS - V_DSAT at the loop's dr level (in_margin_mv) at every corner
+     - servo prints the tail's V_DS at the loop's dr level (tail_mv) at every corner; V_DS - V_DSAT
+       (in_margin_mv) needs the schematic's device names and was last read on the schematic (181 mV at
+       ss_cold, CI run on ce09913)
      - yes
    * - S1
      - The tester cannot read the 500 kOhm output within 20 us: with 20 pF of pad, cable and tester on out,

@@ -74,15 +74,16 @@ Operating notes for the host:
 
 ## Results
 
-fg_core is drawn (`make layout`), with its six reset switches mirrored at the row's centre between dummies. It passes
-Magic's DRC, matches the schematic in netgen, and its capacitance-only extraction replaces the schematic in every
-bench of `signoff/etaquad.toml`. The other blocks are schematics with estimated wire loads, so every row below reads
-"met on the schematic". The figures come from the clean-clone run of `.ci/run` on commit ce09913 (empty HOME, 8
-cores): `signoff run signoff/etaquad_core.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the exponent of the function
-deck around the extracted core alone 1.912 to 1.977 over the five corners, and the layout fault caught), and `signoff
-run signoff/etaquad.toml` ended SIGNOFF PASS (every row met, the servo, model and logic faults caught). Corners: tt
-(1.8 V, 27 C), ss_hot (1.6 V, 125 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low), ss_cold (1.6 V, -40
-C, res and cap high), ff_hot (1.98 V, 125 C, res and cap low).
+Five blocks are drawn (`make layout`): fg_core, mirror, servo_amp, zero and averager. Each passes Magic's and
+KLayout's DRC and matches its schematic in netgen, and its capacitance-only extraction replaces its schematic in every
+bench of `signoff/etaquad.toml`. inmux, testbuf, bias and rstboost are still schematics with estimated wire loads, so
+the sign-off prints every row as "met on the schematic". The figures come from the clean-clone run of `.ci/run` on
+commit 61b1e66 (empty HOME, 8 cores), in which every configuration ended SIGNOFF PASS: `signoff/etaquad.toml` with
+every row met and the servo, model and logic faults caught, `signoff/etaquad_core.toml` and the four block
+configurations with DRC, LVS, extraction, their own rows and the two layout faults caught. Every figure in the table
+below comes from that run with the five blocks extracted, except the sequencer's rows (seqbench, flow), which simulate
+no analog block. Corners: tt (1.8 V, 27 C), ss_hot (1.6 V, 125 C, res and cap high), ff_cold (1.98 V, -40 C, res and
+cap low), ss_cold (1.6 V, -40 C, res and cap high), ff_hot (1.98 V, 125 C, res and cap low).
 
 The configuration sets reltol 1e-4, gear, KLU, trtol 7 and a 10 ns maximum step. A floating gate keeps the
 simulator's error, so every bench that reads a 10 MHz level or a drift under the tone sets its own option, from the
@@ -95,33 +96,33 @@ read the 10 MHz rows up to 0.21 dB low, the full scale 4.4 mV low and startup_to
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
 | Full scale V(out) - V(outref), 600 mV at 10 MHz | >= 400 mV at tt | 420 mV |  |  |  |  | function |
-| Exponent, 150 to 600 mV at 10 MHz | 1.8 to 2.2 | 1.940 | 1.956 | 1.912 | 1.917 | 1.977 | function |
-| Supply current with full scale, vdd and ibias | <= 140 uA at tt | 113.7 uA |  |  |  |  | function |
-| Deviation from the fitted square law, 60 to 600 mV | <= 6% | 1.43% | 0.83% | 1.60% | 2.27% | 0.65% | linearity |
-| Residual at zero input | -2 to 2% | 0.31% | 0.46% | 0.48% | 0.24% | 0.41% | residual |
-| 10 MHz against 100 kHz output, equal amplitude | -1 to 1 dB at ss_hot, ff_cold |  | -0.19 dB | -0.12 dB |  |  | bandwidth |
-| Two-point prediction of the 10 MHz output at atout - atref | -1 to 1 dB | -0.04 dB | -0.22 dB | -0.02 dB | 0.04 dB | -0.09 dB | twopoint |
-| Servo phase margin, worse of gates tied and released | >= 55 deg | 71.5 deg | 75.2 deg | 67.7 deg | 82.3 deg | 62.5 deg | servo |
+| Exponent, 150 to 600 mV at 10 MHz | 1.8 to 2.2 | 1.941 | 1.957 | 1.912 | 1.914 | 1.989 | function |
+| Supply current with full scale, vdd and ibias | <= 140 uA at tt | 113.8 uA |  |  |  |  | function |
+| Deviation from the fitted square law, 60 to 600 mV | <= 6% | 1.43% | 0.82% | 1.58% | 2.28% | 0.61% | linearity |
+| Residual at zero input | -2 to 2% | 0.30% | 0.45% | 0.46% | 0.26% | 0.31% | residual |
+| 10 MHz against 100 kHz output, equal amplitude | -1 to 1 dB at ss_hot, ff_cold |  | -0.19 dB | -0.13 dB |  |  | bandwidth |
+| Two-point prediction of the 10 MHz output at atout - atref | -1 to 1 dB | -0.04 dB | -0.16 dB | 0.00 dB | 0.05 dB | -0.13 dB | twopoint |
+| Servo phase margin, worse of gates tied and released | >= 55 deg | 71.6 deg | 75.3 deg | 67.8 deg | 82.4 deg | 62.5 deg | servo |
 | Test buffers' and boot copy's phase margin, worst load and level | >= 55 deg | 63.8 deg | 67.1 deg | 57.7 deg | 61.4 deg | 58.8 deg | testbuf_loop |
 | READY after enable | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | startup |
-| Zero-input output at READY against 30 us later | -1 to 1% | -0.02% | -0.01% | -0.02% | -0.01% | -0.05% | startup |
-| Full-scale tone from before enable: READY against 40 us later | -1 to 1% | -0.03% | -0.36% | -0.04% | -0.20% | -0.08% | startup_tone |
-| Test to normal mode with a full-scale tone: READY against 40 us later | -1 to 1% | -0.06% | -0.35% | -0.04% | -0.20% | -0.08% | restart |
+| Zero-input output at READY against 30 us later | -1 to 1% | -0.01% | 0.00% | -0.01% | 0.00% | -0.02% | startup |
+| Full-scale tone from before enable: READY against 40 us later | -1 to 1% | -0.06% | -0.40% | -0.04% | -0.22% | -0.05% | startup_tone |
+| Test to normal mode with a full-scale tone: READY against 40 us later | -1 to 1% | -0.06% | -0.40% | -0.04% | -0.22% | -0.06% | restart |
 | READY after a change of test | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | restart |
 | READY falls on a 50 ns en dropout (1 if it fell) | 1 | 1 | 1 | 1 | 1 | 1 | dropout |
 | READY again after a 50 ns en dropout | <= 20 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | dropout |
-| Standby current into vdd, ibias removed | <= 1 uA at tt | 0.01 uA | 0.08 uA | 0.01 uA | 0.01 uA | 3.36 uA | standby |
-| Output drift over one 200 us refresh period | -0.5 to 0.5% | 0.02% | 0.10% | 0.03% | 0.06% | -0.03% | hold |
-| Output step after a refresh exit | -0.5 to 0.5% | -0.15% | -0.21% | -0.14% | -0.26% | -0.21% | hold |
+| Standby current into vdd, ibias removed | <= 1 uA at tt | 0.02 uA | 0.09 uA | 0.01 uA | 0.01 uA | 3.36 uA | standby |
+| Output drift over one 200 us refresh period | -0.5 to 0.5% | 0.03% | 0.12% | 0.04% | 0.07% | -0.22% | hold |
+| Output step after a refresh exit | -0.5 to 0.5% | -0.14% | -0.22% | 0.20% | -0.23% | 0.28% | hold |
 | Largest current into a parked pin | <= 1 uA | 0.000 uA | 0.005 uA | 0.000 uA | 0.000 uA | 0.167 uA | blk_inmux |
-| Model against transistors, 300 mV peak at 10 MHz | -0.5 to 0.5 dB | 0.01 dB | 0.11 dB | -0.04 dB | 0.09 dB | -0.03 dB | model |
-| k_eq of the model | 0.45 to 0.6 | 0.500 | 0.495 | 0.552 | 0.542 | 0.504 | model_pair |
-| Mirror ratio of the model | 0.45 to 0.55 | 0.516 | 0.514 | 0.518 | 0.508 | 0.523 | model_pair |
+| Model against transistors, 300 mV peak at 10 MHz | -0.5 to 0.5 dB | 0.03 dB | 0.12 dB | -0.02 dB | 0.10 dB | -0.01 dB | model |
+| k_eq of the model | 0.45 to 0.6 | 0.501 | 0.496 | 0.553 | 0.543 | 0.505 | model_pair |
+| Mirror ratio of the model | 0.45 to 0.55 | 0.516 | 0.513 | 0.518 | 0.508 | 0.523 | model_pair |
 | Sequencer bench failures, self-checking run and Icarus reset test | 0 | 0 |  |  |  |  | seqbench |
 | Routing violations of the sequencer, stock OpenROAD flow | 0 | 0 |  |  |  |  | flow |
 | Worst slack at the flow's slow and fast corners, 5% derate | >= 0 ns | 0.231 ns slow, 0.096 ns fast |  |  |  |  | flow |
 
-The offset row (30 fixed mismatch seeds at tt) reads 28.7 mV at 3 sigma about the mean against 40 mV. The stretch row
+The offset row (30 fixed mismatch seeds at tt) reads 29.2 mV at 3 sigma about the mean against 40 mV. The stretch row
 tempco, the gain change from 0 to 85 C at tt, reads -25.4% against its 25% and is missed; gear at reltol 1e-4 had read
 -24.0%. A blank cell is a corner that the row does not state. The standby current is stated at tt (row standby); at
 the other corners it is printed against the same budget as the stretch row standby_corners; at ff_hot it reads 3.36
@@ -189,13 +190,57 @@ not met.
 The dots are the linearity runs on transistors (a clean-clone CI run on commit 3cc3b67, whose figures the run above
 repeats, extracted fg_core), the lines the model's record in 5 mV steps (`make model-linearity` on the parameters of
 `make model`, commit 37067c9, equal to the CI run's); the right panel shows each one's
-deviation from its own fitted c·A². The plot is drawn by `tools/plot_square_law.py`, the layout by
-`tools/plot_layout.py`:
+deviation from its own fitted c·A². The plot is drawn by `tools/plot_square_law.py`.
+
+### Layout
+
+Each drawn block is one short gdstk script in `layout/`, on the layer table and shapes of `layout/sky130.py`. Each has
+a configuration of its own, `signoff/etaquad_BLOCK.toml` (fg_core's is `signoff/etaquad_core.toml`), with DRC, LVS,
+the extraction and one row read from a short bench of that block alone on its extraction. Figures are from the CI run
+on 61b1e66, least to greatest over the five corners.
+
+| Block | Size (um) | Matching drawn | Own row, limit | Figure |
+|---|---|---|---|---|
+| fg_core | 162.6 x 83.7 | devices and capacitor units point-symmetric about the row's centre, the six reset switches mirrored at the centre between dummies | core: exponent of the function deck around the core alone, 1.8 to 2.2 | 1.914 to 1.976 |
+| mirror | 95.2 x 51.7 | lower units D FD1 RD1 PD1 PO1 RO1 PD2 RD2 FD2 D, so the three diodes share the centroid and the copies sit either side of it; each upper unit above its lower one; the sink's halves side by side between dummies | mirror_ratio: change of iout over a 2 uA step of the pair current, 0.45 to 0.55 | 0.498 to 0.517 |
+| servo_amp | 143.6 x 64.7 | input pair D M1 M2 M2 M1 D and degeneration D R1 R2 R2 R1 D in common centroid; load mirror mirrored between dummies; Miller capacitor beside the output pfets | servo_amp_pm: phase margin as a unity-gain follower on 9 pF, at least 55 deg | 104.1 to 119.3 deg |
+| zero | 136.8 x 67.3 | copies A B B A between dummies and the replica diode in the same finger unit, their switches mirrored about the axis, hold capacitors mirrored under them; iout and rep below the vss bus, away from the control lines | zero_hold: held step of copy A less copy B when tracking ends, -0.5 to 0.5 mV | -0.045 to 0.083 mV |
+| averager | 150.5 x 40.4 | four 124.4 um res_high_po segments between two dummies; four capacitor units in one row on one bottom plate; the hold switch at res_end's head, the clear switch in the row | averager_pole: pole of R and C, at least 35 kHz (the 20 us read holds 4.4 time constants) | 37.3 to 64.7 kHz |
+
+The planted layout faults are fg_core_layout_swapped_replica_units (two capacitor units of the replica gates
+swapped) and mirror_layout_swapped_output_unit (the output copy's lower unit swapped with a reference diode unit);
+LVS catches both. `tools/plot_layout.py BLOCK` draws these pictures from the GDS through the klayout module:
 
 ![fg_core](doc/fg_core_layout.png)
+![mirror](doc/mirror_layout.png)
+![servo_amp](doc/servo_amp_layout.png)
+![zero](doc/zero_layout.png)
+![averager](doc/averager_layout.png)
 
-Design-review figures from the run above: output cascode margin at 600 mV of 369 mV at ss_cold (linearity,
-cascode_margin_mv); op-amp tail V_DS - V_DSAT of 181 mV at ss_cold (servo, in_margin_mv). The test buffer settles 20 pF
+Against the same benches with the four new blocks as schematics with their estimated wire loads (the CI run on
+ce09913), the extraction moves two rows by more than a tenth of their margin, both read by hold:
+
+- The step after a refresh exit reads +0.20% at ff_cold and +0.28% at ff_hot against -0.14% and -0.21%. At ff_hot the
+  schematic without its estimated wire loads already reads +0.18% (a slow settle about 20 us after the exit, where
+  with the loads the early dip had been the worst window), and the extracted zero block adds 0.11% (signoff sim of
+  hold with one block extracted at a time; ff_cold was not broken down). At ss_cold the step moved by 0.03%, toward
+  zero (-0.23% against -0.26%).
+- The drift over one period reads -0.22% at ff_hot against -0.03%, at zero input. The extracted zero block puts 2.34
+  um² of junction on each hold node against 0.61 um² in the schematic, so both hold nodes droop by 21 mV in a period
+  instead of 6.4 mV, and the twin cancels a common droop only as far as the two copies match. About half of that
+  area is the dummy switch's source carrying the whole node's area a second time in the extracted netlist, which
+  looks like a double count by the extraction (read from the netlist, not from the extractor's source); the rest is
+  real, since each end of a hold node is its own contacted diffusion. With the zero block alone extracted, on the
+  drawing before the replica diode's fix, the drift read -0.13% at ff_hot, and setting those six devices' areas to
+  the schematic's gave -0.02%. The row is met, and the drawing was left as it is.
+
+Three drawing faults that moved figures further were found this way and fixed (doc/failures.rst): the zero block's rep
+coupled to control lines that switch in one sequence only, its replica diode drawn in another finger unit than the
+copies, and the averager's res_end wired 35 um on the floating side of the hold switch.
+
+Design-review figures from the run above: the output cascode's V_SD at 600 mV is at least 440 mV, at ss_cold
+(linearity, cascode_vsd_mv), and the op-amp tail's V_DS 226 mV there (servo, tail_mv). Their margins over V_DSAT need
+the schematic's device names; on the schematic (CI run on ce09913) they were 369 mV and 181 mV. The test buffer settles 20 pF
 in 1.6 us at tt (blk_testbuf, signoff sim, schematic), longer than the 1 us budget of the plan. Its offset mismatch
 shows in the startup_tone and twopoint records above. The crossings of the specification's ranges
 (`make crossings`) are recorded in doc/crossings.rst. Their first run found two cases at -40 C. The zero block's
@@ -207,13 +252,12 @@ around the extracted fg_core) leaves 0.33% and 0.17% with both hold nodes within
 values. The boot copy's offset is 11.6 and 17.4 mV at the two cold crossings, and the rows it serves (startup_tone,
 restart, hold) are met there (signoff sim on the sources of 75fd2ab, schematic blocks around the extracted fg_core).
 
-CI wall time on 8 cores: 1426 s (23.8 minutes) in the clean-clone run on ce09913 above, with 171 CPU-minutes in all,
-so the machine is busy from start to end. Earlier runs of the same benches, before that commit was made, took 1657 to
-1687 s, and 2500 s while 3 to 6 other simulations shared the machine. The runs before the accuracy study took 1177 to
-1321 s; its settings and the new testbuf_loop bench cost about 2,200 CPU-seconds more, most of it in hold, bandwidth
-and tempco. The options tried for CI time are in doc/failures.rst.
+CI wall time on 8 cores: 1607 s (26.8 minutes) in the clean-clone run on 61b1e66 above, with 207 CPU-minutes in all,
+so the machine is busy from start to end. The four block configurations and the extraction of four more blocks cost
+about 36 CPU-minutes over the run on ce09913 (1426 s, 171 CPU-minutes), which had fg_core alone drawn. Earlier runs
+of those benches took 1657 to 1687 s, and 2500 s while 3 to 6 other simulations shared the machine. The options tried for CI time are in doc/failures.rst.
 
-Nothing is open: `signoff/pending` is empty, and both configurations end SIGNOFF PASS.
+Nothing is open: `signoff/pending` is empty, and every configuration ends SIGNOFF PASS.
 
 ## Model
 
@@ -283,14 +327,14 @@ make test       # pytest cases of the measurement code
 
 Required tools: ngspice 45 with XSPICE d_cosim and OSDI, OpenVAF, Icarus Verilog, Magic, netgen, Yosys with slang,
 OpenROAD and its flow scripts under `$FLOW_HOME`, GNU make, Python 3 with numpy, scipy, pytest, gdstk and matplotlib,
-the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run
-signoff/etaquad.toml` (every block, with the drawn fg_core extracted) and `signoff run signoff/etaquad_core.toml` (the
-drawn fg_core alone, with DRC, LVS and its own row) are the project's sign-off, and the last line of each is its
-verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run signoff/etaquad.toml` (every
+block, with the five drawn blocks extracted), `signoff run signoff/etaquad_core.toml` and the four `signoff run
+signoff/etaquad_BLOCK.toml` (each drawn block alone, with DRC, LVS and its own row) are the project's sign-off, and the
+last line of each is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make tables     # gm/ID tables at the five corners and the sizes taken from them
-make layout     # draws fg_core into build/gds/fg_core.gds (gdstk); signoff checks and extracts it
+make layout     # draws fg_core, mirror, servo_amp, zero and averager into build/gds (gdstk); signoff checks and extracts them
 make model      # block runs, fit, OpenVAF model against the transistors at every corner (build/run-model)
 make testmode   # test mode at tt: two DC points at atout - atref, the 10 MHz prediction and the measured output
 ```
@@ -306,8 +350,8 @@ switch on-resistance at ss_cold and ss_hot), `make cmstep` (common-mode step aft
 records at ss_hot and ff_hot), `make crossings` (each block's own bench at the crossings of the specification's
 ranges, through `tools/crossings.toml`), `make accuracy` (each row's bench at its worst corner under tighter
 integration settings, doc/accuracy.rst), `make mismatch` (30-seed records beyond typical and the ss_hot offset's
-sensitivity by block, through `tools/mismatch.toml`), `make signoff`. `tools/plot_layout.py` draws doc/fg_core_layout.png from the
-GDS through the klayout module (`$PYTHON_EXE tools/plot_layout.py`).
+sensitivity by block, through `tools/mismatch.toml`), `make signoff`. `tools/plot_layout.py BLOCK` draws doc/BLOCK_layout.png from the GDS through the klayout
+module (`$PYTHON_EXE tools/plot_layout.py mirror`).
 
 `.ci/run` builds the sequencer for d_cosim and the layout, runs the tests and the whole sign-off on every configuration
 in `signoff/` side by side, and prints `signoff/pending`.
