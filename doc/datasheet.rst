@@ -315,8 +315,8 @@ Mismatch
 The offset row is stated at typical. `make mismatch` runs the same 30 fixed seeds of the offset bench at ss_hot and
 ff_hot, and 30 seeds of startup_tone and twopoint at tt, whose figures carry the offsets of the boot copy and the
 tester buffers. The startup_tone and twopoint rows that it adds (`tools/mismatch.toml`) are stretch rows and gate
-nothing. The figures below come from `signoff sim` on an intermediate state of these sources before the accuracy study (not kept as a commit; the earlier fg_core drawing), with the schematic blocks around
-the extracted fg_core.
+nothing. The figures below come from `signoff sim` on an intermediate state of these sources before the accuracy
+study (not kept as a commit; the earlier fg_core drawing), with the schematic blocks around the extracted fg_core.
 
 =======================================================  ======  ======  =====  =========  =========  =====  ======
 Figure                                                   Corner  Mean    σ      Mean − 3σ  Mean + 3σ  Limit  Result
@@ -452,10 +452,11 @@ stopped, pair 50 nA high                          0.55, 1.38, 3.21
 stopped, pair 50 nA low                           0.19, −1.09, −3.00
 ============================  ==================  ==================
 
-(% of full scale). The two skewed cases ran on the circuits of an intermediate state of these sources, not kept as a commit, the pair's current 50 nA high or low
-(about 3σ). Without the refresh all six gates droop alike, by 9.8 mV (ss_hot) and 12.3 mV (ff_hot) in 3 ms. The
-nominal design holds its zero within 0.41% of full scale for 3 ms at both hot corners, but with a 3σ pair error at
-ff_hot it holds within the residual row's 2% for 1 ms only, so the hold time without a refresh is 1 ms at 3σ.
+(% of full scale). The two skewed cases ran on the circuits of an intermediate state of these sources, not kept as a
+commit, the pair's current 50 nA high or low (about 3σ). Without the refresh all six gates droop alike, by 9.8 mV
+(ss_hot) and 12.3 mV (ff_hot) in 3 ms. The nominal design holds its zero within 0.41% of full scale for 3 ms at both
+hot corners, but with a 3σ pair error at ff_hot it holds within the residual row's 2% for 1 ms only, so the hold time
+without a refresh is 1 ms at 3σ.
 
 The first zero needs no refresh to be complete: with the pair's current 50 nA high or low (25 nA at iout, about 3σ)
 it leaves 0.33% and 0.17% of full scale at ss_cold, with both hold nodes within 0.05 mV of their final values at the

@@ -129,7 +129,8 @@ the other corners it is printed against the same budget as the stretch row stand
 uA, over 1 uA, and which devices draw it was not broken down.
 
 `make mismatch` records the offset beyond typical and the buffers' offsets (signoff sim on an intermediate state of
-these sources, not kept as a commit, schematic blocks around the extracted fg_core, 30 seeds each; the datasheet has the whole record):
+these sources, not kept as a commit, schematic blocks around the extracted fg_core, 30 seeds each; the datasheet has
+the whole record):
 
 | Figure | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit |
 |---|---|---|---|---|---|---|
@@ -163,8 +164,8 @@ Residual at zero input, % of full scale, at 0.1, 1 and 3 ms after READY:
 | refresh stopped, pair 50 nA high | | | | 0.55 | 1.38 | 3.21 |
 | refresh stopped, pair 50 nA low | | | | 0.19 | -1.09 | -3.00 |
 
-The last two rows ran on the circuits of an intermediate state of these sources, not kept as a commit (the same cases as `make hold`, run alone at ff_hot, schematic
-blocks around the extracted fg_core). The pair's current is skewed by 50 nA (25 nA at iout, about 3 sigma) as in
+The last two rows ran on the circuits of an intermediate state of these sources, not kept as a commit (the same
+cases as `make hold`, run alone at ff_hot, schematic blocks around the extracted fg_core). The pair's current is skewed by 50 nA (25 nA at iout, about 3 sigma) as in
 zero_skew_high and zero_skew_low.
 
 With the refresh stopped all six gates droop alike, by 3.3 and 9.8 mV at ss_hot and by 4.1 and 12.3 mV at ff_hot at 1
