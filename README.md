@@ -254,11 +254,13 @@ values. The boot copy's offset is 11.6 and 17.4 mV at the two cold crossings, an
 restart, hold) are met there (signoff sim on the sources of 75fd2ab, schematic blocks around the extracted fg_core).
 
 CI wall time on 8 cores: 1607 s (26.8 minutes) in the clean-clone run on 61b1e66 above, with 207 CPU-minutes in all,
-so the machine is busy from start to end. The four block configurations and the extraction of four more blocks cost
-about 36 CPU-minutes over the run on ce09913 (1426 s, 171 CPU-minutes), which had fg_core alone drawn. Earlier runs
-of those benches took 1657 to 1687 s, and 2500 s while 3 to 6 other simulations shared the machine. The options tried for CI time are in doc/failures.rst.
+so the machine is busy from start to end. A second clean-clone run, on 3888ea3, whose benches are the same, took
+1860 s (31.0 minutes) with 239 CPU-minutes, over the 30-minute aim, so the aim is not met steadily and stands in
+`signoff/pending`. The four block configurations and the extraction of four more blocks cost about 36 CPU-minutes
+over the run on ce09913 (1426 s, 171 CPU-minutes), which had fg_core alone drawn. bandwidth and tempco could go back
+to trap at reltol 3e-5, which the accuracy study allows; that was not tried. The options tried for CI time are in doc/failures.rst.
 
-Nothing is open: `signoff/pending` is empty, and every configuration ends SIGNOFF PASS.
+Every configuration ends SIGNOFF PASS. `signoff/pending` holds one row of the project's own, the CI wall time above.
 
 ## Model
 
