@@ -173,11 +173,10 @@ box("met1", LINK_X["outref"], switch_y - 0.16, switch_x - 0.215, switch_y + 0.16
 via(LINK_X["outref"], switch_y, "met1", "met2")
 box("met2", LINK_X["outref"] - 0.15, N_Y["outref"], LINK_X["outref"] + 0.15, switch_y)
 box("poly", switch_x - 0.075, gate_y, switch_x + 0.075, switch_y + 0.63)
-gate_contact_x = switch_x
-box("poly", gate_contact_x - 0.165, gate_y - 0.165, gate_contact_x + 0.165, gate_y + 0.165)
-square("licon", gate_contact_x, gate_y, 0.17)
-square("npc", gate_contact_x, gate_y, 0.37)
-via(gate_contact_x, gate_y, "li", "met1")
+box("poly", switch_x - 0.165, gate_y - 0.165, switch_x + 0.165, gate_y + 0.165)
+square("licon", switch_x, gate_y, 0.17)
+square("npc", switch_x, gate_y, 0.37)
+via(switch_x, gate_y, "li", "met1")
 
 # its own substrate tap, on the upper dummy's vss line
 tap_y = switch_y + 1.15
@@ -194,7 +193,7 @@ box("met3", hold_x - 0.25, hold_y - 0.25, LINK_X["hold_b"] + 0.25, hold_y + 0.25
 via(hold_x, hold_y, "met2", "met3")
 box("met2", hold_x - 0.15, hold_y, hold_x + 0.15, gate_y)
 via(hold_x, gate_y, "met1", "met2")
-box("met1", hold_x, gate_y - 0.16, gate_contact_x, gate_y + 0.16)
+box("met1", hold_x, gate_y - 0.16, switch_x, gate_y + 0.16)
 
 # dummies to vss, on the left through a met2 rail and on the right through the capacitor plate
 for y in (BANK_Y, bank_top):
