@@ -77,8 +77,10 @@ XN3 sink1 mir vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 XN4 sink2 mir vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XN3
 XO1 output gp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ low threshold leaves room for the class AB pair at 1.6 V, ss, -40 C
 XO2 output gn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ output sink
-XK1 output gp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ Miller, about 0.85 pF
-XK2 output gn sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ Miller, about 0.85 pF
+XK1 output kp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ Miller, about 0.85 pF
+XK2 output kn sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ Miller, about 0.85 pF
+XZ1 kp gp vss sky130_fd_pr__res_high_po w=0.35 l=98 $ 100 kOhm puts a zero near 2 MHz with XK1, which gives back the phase of the output pole on 20 pF
+XZ2 kn gn vss sky130_fd_pr__res_high_po w=0.35 l=98 $ matched to XZ1
 XQ1 qp qp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ replica of the output pfet at 1/9, sets the quiescent current
 XQ2 vbp vbp qp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ class AB pfet at its current density
 XQ3 vbp nbias qs vss sky130_fd_pr__nfet_01v8 L=8 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.7 uA
@@ -102,6 +104,8 @@ Cw_fold2 fold2 vss 2f
 Cw_casc casc vss 2f
 Cw_gp gp vss 2f
 Cw_gn gn vss 2f
+Cw_kp kp vss 2f
+Cw_kn kn vss 2f
 Cw_mir mir vss 2f
 Cw_vbp vbp vss 2f
 Cw_vbn vbn vss 2f
