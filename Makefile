@@ -81,9 +81,9 @@ seqbench: venv
 	mkdir -p build/seqbench
 	SIGNOFF_DIR=build/seqbench $(PYTHON) -m etaquad.seqbench
 
-# each block's own bench once at the crossings of the specification's ranges
-CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_hot_passives_low,ff_cold_passives_high
-BLOCK_BENCHES := blk_fg_core blk_rstboost blk_inmux blk_bias blk_servo_amp blk_mirror blk_zero blk_averager blk_testbuf
+# each block's own bench, and the buffers' loop, once at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_hot_passives_low,ff_cold_passives_high,ss_cold_passives_low
+BLOCK_BENCHES := blk_fg_core blk_rstboost blk_inmux blk_bias blk_servo_amp blk_mirror blk_zero blk_averager blk_testbuf testbuf_loop
 crossings: build
 	$(SIGNOFF) sim tools/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/run-crossings
 

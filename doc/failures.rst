@@ -414,3 +414,13 @@ Zero block drawn: the replica diode in another finger unit than the copies
    fingers in the extracted netlist gave 0.50%, and removing every capacitor group at most 0.04%.
    Fix: the replica diode is six W = 1 um fingers and its cascode six W = 4 um fingers, the copies' own
    units. The residual at ss_hot then reads 0.47%.
+
+Tester buffers' phase margin at ss, -40 C, 1.6 V with low passives
+   The sign-off corners pair slow transistors with high resistors and capacitors only. With both low at
+   ss, 1.6 V and -40 C, the atout copy on the tester's 20 pF at 0.3 V read 51.2 degrees in testbuf_loop,
+   under the 55 of the stability row, with 16.9 dB of gain margin. The low Miller capacitors and
+   degeneration resistors lift the unity gain to 647 kHz, while the class-AB output stage, at 4 uA in
+   each output device, puts its pole on 20 pF near 1.2 MHz. Fix: a 100 kOhm res_high_po in series with
+   each Miller capacitor, the degeneration resistor's own size, whose zero near 2 MHz gives 63.6 degrees
+   and 33 dB of gain margin there. On the loop bench alone, 50 kOhm gave 57.6 degrees, and the Miller
+   capacitors moved to the cascodes' sources gave 82.6 degrees with only 7.8 dB of gain margin.
