@@ -2,9 +2,10 @@ Crossings of the specification's ranges
 =======================================
 
 ``make crossings`` runs each block's own bench (blk_fg_core, blk_rstboost, blk_inmux, blk_bias,
-blk_servo_amp, blk_mirror, blk_zero, blk_averager, blk_testbuf) once at four crossings that the sign-off
-corners leave out. The corners are defined in ``tools/crossings.toml``, which includes the sign-off
-configuration, so the blocks, benches and options are the same.
+blk_servo_amp, blk_mirror, blk_zero, blk_averager, blk_testbuf) and the buffers' loop bench (testbuf_loop)
+once at five crossings that the sign-off corners leave out. The corners are defined in
+``tools/crossings.toml``, which includes the sign-off configuration, so the blocks, benches and options are
+the same.
 
 .. list-table::
    :header-rows: 1
@@ -34,11 +35,17 @@ configuration, so the blocks, benches and options are the same.
      - 1.98 V
      - -40 C
      - high
+   * - ss_cold_passives_low
+     - ss
+     - 1.6 V
+     - -40 C
+     - low
 
 Results
 -------
 
-``make crossings`` ran once to the end on commit 89ade20 (2026-12-24, ``signoff sim tools/crossings.toml``
+The first four crossings and the nine block benches were run first, ss_cold_passives_low and testbuf_loop
+later (below). ``make crossings`` ran once to the end on commit 89ade20 (2026-12-24, ``signoff sim tools/crossings.toml``
 with the nine block benches at the four crossings, schematic netlists with the drawn fg_core extracted);
 every run gave its figures. The figures that matter for the design:
 
@@ -156,3 +163,68 @@ Failures
 No other failure was seen in the figures above; the rest of each bench's printed figures were not read one
 by one. Of the whole-detector rows only startup_tone, restart and hold were run at the crossings, and only at
 the two cold ones.
+
+Low passives at ss and -40 C
+----------------------------
+
+ss_cold_passives_low and testbuf_loop came later. testbuf_loop ran at the five crossings, and the nine block
+benches at ss_cold_passives_low, once on the sources of commit 0e57abd (``signoff sim tools/crossings.toml``,
+the five drawn blocks extracted, inmux, rstboost, bias and testbuf as schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high_vdd
+     - ff_hot_low_vdd
+     - ss_hot_passives_low
+     - ff_cold_passives_high
+     - ss_cold_passives_low
+   * - testbuf_loop pm_deg (testbuf_pm, at least 55)
+     - 86.9
+     - 69.8
+     - 69.7
+     - 84.5
+     - 63.6
+
+The block benches at ss_cold_passives_low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and figure
+     - ss_cold_passives_low
+   * - blk_fg_core exponent
+     - 1.983
+   * - blk_inmux ron_max_ohm
+     - 319
+   * - blk_inmux ipark_pin_ua (parked_pin, at most 1)
+     - 0.000002
+   * - blk_servo_amp pm_deg_tied / pm_deg_free
+     - 88.8 / 94.4
+   * - blk_mirror ratio / ratio_top
+     - 0.491 / 0.485
+   * - blk_averager tau_us
+     - 2.30
+   * - blk_zero hold_err_mv
+     - 0.000
+   * - blk_zero zero_pos_pct / zero_neg_pct
+     - 0.37 / 0.13
+   * - blk_zero step_pct (refresh step of the block's bench)
+     - 0.92
+   * - blk_testbuf settle_ns / boot_offset_low_mv
+     - 1607 / 1.70
+   * - blk_bias idd_ua
+     - 10.5
+
+Two cases stood out at this crossing:
+
+- testbuf_loop is the lowest of the five crossings here, 63.6 degrees, with the resistor in series with each
+  Miller capacitor that this crossing called for (Design failures, "Tester buffers' phase margin at ss,
+  -40 C, 1.6 V with low passives"). The case stays as the row testbuf_pm_crossing of
+  ``signoff/etaquad_crossing.toml``, which CI runs.
+- blk_zero's refresh step reads +0.92% of full scale here against -0.17% at the sign-off corner ss_cold
+  (``signoff sim`` of blk_zero on the same sources), and 0.91% without the buffers' resistors. The whole
+  detector does not show it: hold at this crossing reads a drift of +0.03% and a step of +0.15% (``signoff
+  sim tools/crossings.toml hold`` on the same sources), within the rows' 0.5%. What moves the block bench's
+  reading at this crossing was not traced.

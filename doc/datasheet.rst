@@ -89,7 +89,7 @@ Sources:
   wire loads, for the records made before the other four blocks were drawn;
 - *model*: the Verilog-A model, its parameters fitted at each corner from block runs.
 
-Runs: **CI** is the clean-clone run of `.ci/run` on commit 61b1e66, in which every sign-off configuration ended
+Runs: **CI** is the clean-clone run of `.ci/run` on commit 0e57abd, in which every sign-off configuration ended
 SIGNOFF PASS; it ran every row below at its corners, the model's agreement included. The benches that read a 10 MHz
 level or a drift under the tone set their own integration options (Integration accuracy on the floating gates).
 **make model** is `make model` on the sources of commit 37067c9 (build/run-model), whose pair and averager fits the
@@ -151,7 +151,7 @@ model records from its parameters.
      - CI, residual
    * - Equivalent input at zero input, 3σ of 30 fixed mismatch seeds at tt
      -
-     - 29.2 mV
+     - 30.1 mV
      -
      - ≤ 40 mV
      - extracted
@@ -199,12 +199,19 @@ model records from its parameters.
      - extracted
      - CI, servo
    * - Phase margin of the tester buffers and the boot copy, worst of six loads and three input levels
-     - 57.7°
-     - 63.8°
-     - 67.1°
+     - 70.7°
+     - 78.1°
+     - 80.9°
      - ≥ 55°
      - schematic
      - CI, testbuf_loop
+   * - Same, at ss, 1.6 V, −40 °C with low resistors and capacitors
+     - 63.6°
+     -
+     -
+     - ≥ 55°
+     - schematic
+     - CI, etaquad_crossing
    * - READY after enable
      - 18.32 µs
      - 18.32 µs
@@ -220,15 +227,15 @@ model records from its parameters.
      - extracted
      - CI, startup
    * - Output at READY against 40 µs later, full-scale tone from before enable
-     - −0.40%
+     - −0.42%
      - −0.06%
      - −0.04%
      - within ±1%
      - extracted
      - CI, startup_tone
    * - Same, after a change from test to normal mode
-     - −0.40%
-     - −0.06%
+     - −0.42%
+     - −0.07%
      - −0.04%
      - within ±1%
      - extracted
@@ -256,7 +263,7 @@ model records from its parameters.
      - CI, hold
    * - Output step after a refresh exit, full-scale tone
      - −0.23%
-     - −0.14%
+     - −0.13%
      - 0.28%
      - within ±0.5%
      - extracted
@@ -270,7 +277,7 @@ model records from its parameters.
      - CI, blk_inmux
    * - Model against transistors, 300 mV peak at 10 MHz
      - −0.02 dB
-     - 0.03 dB
+     - 0.02 dB
      - 0.12 dB
      - within ±0.5 dB
      - model and extracted
@@ -279,8 +286,7 @@ model records from its parameters.
 Every transistor figure of the CI run holds the five drawn blocks, the rows that the specification states on the
 schematic or on transistors (offset, twopoint, supply) included. The figures of the core row come from
 `signoff/etaquad_core.toml`, and those of the four blocks' own rows from their configurations (Layout), all of which
-ended SIGNOFF PASS in the CI run. The model figures of `make model` and of the CI
-run are equal.
+ended SIGNOFF PASS in the CI run. The pair and averager fits of `make model` and of the CI run are equal.
 
 Layout
 ------
@@ -315,32 +321,40 @@ Mismatch
 The offset row is stated at typical. `make mismatch` runs the same 30 fixed seeds of the offset bench at ss_hot and
 ff_hot, and 30 seeds of startup_tone and twopoint at tt, whose figures carry the offsets of the boot copy and the
 tester buffers. The startup_tone and twopoint rows that it adds (`tools/mismatch.toml`) are stretch rows and gate
-nothing. The figures below come from `signoff sim` on an intermediate state of these sources before the accuracy
-study (not kept as a commit; the earlier fg_core drawing), with the schematic blocks around the extracted fg_core.
+nothing. The ss_hot offset comes from `signoff sim` on the sources of commit 0e57abd with the five blocks extracted.
+The other figures below come from `signoff sim` on an intermediate state of these sources before the accuracy study
+(not kept as a commit; the earlier fg_core drawing), with the schematic blocks around the extracted fg_core.
 
 =======================================================  ======  ======  =====  =========  =========  =====  ======
 Figure                                                   Corner  Mean    σ      Mean − 3σ  Mean + 3σ  Limit  Result
 =======================================================  ======  ======  =====  =========  =========  =====  ======
-Equivalent input at zero input, mV                       ss_hot  27.44   4.94   12.63      42.24      ±40    missed
+Equivalent input at zero input, mV                       ss_hot  28.71   4.30   15.80      41.61      ±40    missed
 Equivalent input at zero input, mV                       ff_hot  26.50   1.84   20.98      32.02      ±40    met
 Output at READY against 40 µs later, full-scale tone, %  tt      −0.092  0.272  −0.908     0.724      ±1     met
 10 MHz prediction from two test-mode DC points, dB       tt      −0.101  0.247  −0.841     0.639      ±1     met
 =======================================================  ======  ======  =====  =========  =========  =====  ======
 
-At ss_hot mean + 3σ is 42.2 mV, over the 40 mV that the specification states at typical. The samples there range
-from 17.1 to 39.3 mV, and at ff_hot from 22.5 to 30.3 mV. At tt the startup_tone samples range from −0.67% to 0.61%
+At ss_hot mean + 3σ is 41.6 mV, over the 40 mV that the specification states at typical. The samples there range
+from 16.8 to 37.2 mV, and at ff_hot from 22.5 to 30.3 mV. At tt the startup_tone samples range from −0.67% to 0.61%
 and the twopoint samples from −0.57 to 0.38 dB. Those two figures were not run with mismatch at the other corners.
 The records ran the decks as they were before the accuracy study set their options: startup_tone under trap at reltol
 3e-5, which reads −0.03% at tt on the nominal design as the present setting does (CI runs on 75fd2ab and ce09913),
 and twopoint under gear at 1e-4, which reads −0.09 dB there against −0.04 dB under the present trap at 3e-5, so its
 mean is about 0.05 dB low and its spread stands.
 
-To find what moves the ss_hot figure, the three worst seeds (16, 5 and 26, at 39.30, 38.61 and 34.09 mV) were rerun
-with `.param mismatch_factor=0` inside some blocks of their netlist (the sensitivity step of `make mismatch`). The
-kit still draws every device's number, so the other devices keep their draws, and the factor set to 1 in every block
-gives the sign-off's figures to all digits. With no mismatch anywhere the figure is 28.24 mV, the systematic part.
-The table gives the change against that with one block's mismatch alone (one block on), and what removing one
-block's mismatch takes from the full sample (one block off), in mV for seeds 16, 5 and 26.
+The test buffers' two nulling resistors take mismatch draws of their own, which shifts the draw of every device
+after them. On the sources just before them the same 30 seeds read 47.72 mV at ss_hot (mean 26.19 mV, σ 7.18 mV) and
+29.2 mV for the offset row at tt. With the two resistors in the netlist and the Miller capacitors wired to the gates
+as before, each sample reads within 0.03 mV of the design's. The resistors themselves move the offset by less than
+0.03 mV, and the 6 mV between the two draws at ss_hot is the spread of a 30-seed record.
+
+To find what moves the ss_hot figure, the three worst seeds of the intermediate state (16, 5 and 26, at 39.30, 38.61
+and 34.09 mV) were rerun with `.param mismatch_factor=0` inside some blocks of their netlist (the sensitivity step
+of `make mismatch`). The kit still draws every device's number, so the other devices keep their draws, and the
+factor set to 1 in every block gives the sign-off's figures to all digits. With no mismatch anywhere the figure is
+28.24 mV, the systematic part. The table gives the change against that with one block's mismatch alone (one block
+on), and what removing one block's mismatch takes from the full sample (one block off), in mV for seeds 16, 5 and
+26.
 
 ==================================  ====================  ====================
 Block                               One block on          One block off
@@ -398,12 +412,12 @@ n          1.36     1.32     1.65     1.57     1.39
 vbias, mV  −14.2    −50.9    −7.2     0.0      −70.5
 kmirror    0.516    0.513    0.518    0.508    0.523
 rout, kΩ   500.0    585.1    428.3    535.2    468.0
-voffset    1.21 mV  1.47 mV  2.19 mV  1.40 mV  0.83 mV
+voffset    1.20 mV  1.46 mV  2.17 mV  1.40 mV  0.82 mV
 pole, kHz  49.0     37.4     64.7     40.9     59.1
-agree, dB  0.03     0.12     −0.02    0.10     −0.01
+agree, dB  0.02     0.12     −0.02    0.10     −0.01
 =========  =======  =======  =======  =======  =======
 
-The parameters are those of the model bench in the CI run on 61b1e66, whose detector run takes trap at reltol 1e-5.
+The parameters are those of the model bench in the CI run on 0e57abd, whose detector run takes trap at reltol 1e-5.
 Under gear at 1e-4 the same run had read the transistor output at ss_hot 0.2 dB lower (agree 0.29 dB).
 
 β and θ trade against each other in the fit: at 125 °C the fit puts a larger θ against a larger β, so the pair's
@@ -487,6 +501,7 @@ Not met
 - The standby current at ff, 125 °C is 3.36 µA, over the 1 µA stated at tt.
 - The gain changes by −25.4% from 0 to 85 °C at tt, over the ±25% of the stretch row (tempco, trap at reltol 1e-5;
   gear at 1e-4 had read −24.0%).
-- The equivalent input at zero input reaches 42.2 mV at mean + 3σ of 30 seeds at ss_hot, over the 40 mV stated at
+- The equivalent input at zero input reaches 41.6 mV at mean + 3σ of 30 seeds at ss_hot, over the 40 mV stated at
   typical (Mismatch).
-- The test buffer settles 20 pF in 1.6 µs at tt, longer than the 1 µs planned; the twopoint row is met.
+- The test buffer settles 20 pF in 1.58 µs at tt, longer than the 1 µs planned; the twopoint row is met (blk_testbuf,
+  `signoff sim` on the sources of 0e57abd, schematic).

@@ -271,7 +271,7 @@ failing case, severity, the fix that went into the design, and the run that cove
      - Each buffer copy is one subcircuit whose loop closes at its instance, so a bench can break it.
        No design change was needed.
      - testbuf_loop (row testbuf_pm at every corner): the worst of the six loads and three input levels
-       is 57.7 deg at ff_cold
+       is 70.7 deg at ff_hot
      - yes
    * - G4
      - blk_zero ran the old ZERO and PRECHARGE lengths and an ideal boot source, and printed a refresh
@@ -317,6 +317,12 @@ failing case, severity, the fix that went into the design, and the run that cove
      - minor
      - 30-seed records of startup_tone and twopoint at tt, outside CI.
      - ``make mismatch``; the records in the datasheet
+     - yes
+   * - G10
+     - testbuf_loop at ss, 1.6 V, -40 C with low passives read 51.2 deg.
+     - minor
+     - 100 kOhm in series with each Miller capacitor.
+     - etaquad_crossing (row testbuf_pm_crossing) in CI
      - yes
 
 Drawn blocks

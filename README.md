@@ -78,9 +78,10 @@ Five blocks are drawn (`make layout`): fg_core, mirror, servo_amp, zero and aver
 KLayout's DRC and matches its schematic in netgen, and its capacitance-only extraction replaces its schematic in every
 bench of `signoff/etaquad.toml`. inmux, testbuf, bias and rstboost are still schematics with estimated wire loads, so
 the sign-off prints every row as "met on the schematic". The figures come from the clean-clone run of `.ci/run` on
-commit 61b1e66 (empty HOME, 8 cores), in which every configuration ended SIGNOFF PASS: `signoff/etaquad.toml` with
+commit 0e57abd (empty HOME, 8 cores), in which every configuration ended SIGNOFF PASS: `signoff/etaquad.toml` with
 every row met and the servo, model and logic faults caught, `signoff/etaquad_core.toml` and the four block
-configurations with DRC, LVS, extraction, their own rows and the two layout faults caught. Every figure in the table
+configurations with DRC, LVS, extraction, their own rows and the two layout faults caught, and
+`signoff/etaquad_crossing.toml` with its one row. Every figure in the table
 below comes from that run with the five blocks extracted, except the sequencer's rows (seqbench, flow), which simulate
 no analog block. Corners: tt (1.8 V, 27 C), ss_hot (1.6 V, 125 C, res and cap high), ff_cold (1.98 V, -40 C, res and
 cap low), ss_cold (1.6 V, -40 C, res and cap high), ff_hot (1.98 V, 125 C, res and cap low).
@@ -103,50 +104,60 @@ read the 10 MHz rows up to 0.21 dB low, the full scale 4.4 mV low and startup_to
 | 10 MHz against 100 kHz output, equal amplitude | -1 to 1 dB at ss_hot, ff_cold |  | -0.19 dB | -0.13 dB |  |  | bandwidth |
 | Two-point prediction of the 10 MHz output at atout - atref | -1 to 1 dB | -0.04 dB | -0.16 dB | 0.00 dB | 0.05 dB | -0.13 dB | twopoint |
 | Servo phase margin, worse of gates tied and released | >= 55 deg | 71.6 deg | 75.3 deg | 67.8 deg | 82.4 deg | 62.5 deg | servo |
-| Test buffers' and boot copy's phase margin, worst load and level | >= 55 deg | 63.8 deg | 67.1 deg | 57.7 deg | 61.4 deg | 58.8 deg | testbuf_loop |
+| Test buffers' and boot copy's phase margin, worst load and level | >= 55 deg | 78.1 deg | 80.9 deg | 72.0 deg | 76.3 deg | 70.7 deg | testbuf_loop |
 | READY after enable | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | startup |
-| Zero-input output at READY against 30 us later | -1 to 1% | -0.01% | 0.00% | -0.01% | 0.00% | -0.02% | startup |
-| Full-scale tone from before enable: READY against 40 us later | -1 to 1% | -0.06% | -0.40% | -0.04% | -0.22% | -0.05% | startup_tone |
-| Test to normal mode with a full-scale tone: READY against 40 us later | -1 to 1% | -0.06% | -0.40% | -0.04% | -0.22% | -0.06% | restart |
+| Zero-input output at READY against 30 us later | -1 to 1% | -0.01% | 0.00% | -0.02% | 0.00% | -0.02% | startup |
+| Full-scale tone from before enable: READY against 40 us later | -1 to 1% | -0.06% | -0.42% | -0.04% | -0.22% | -0.06% | startup_tone |
+| Test to normal mode with a full-scale tone: READY against 40 us later | -1 to 1% | -0.07% | -0.42% | -0.04% | -0.22% | -0.07% | restart |
 | READY after a change of test | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | restart |
 | READY falls on a 50 ns en dropout (1 if it fell) | 1 | 1 | 1 | 1 | 1 | 1 | dropout |
 | READY again after a 50 ns en dropout | <= 20 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | dropout |
 | Standby current into vdd, ibias removed | <= 1 uA at tt | 0.02 uA | 0.09 uA | 0.01 uA | 0.01 uA | 3.36 uA | standby |
 | Output drift over one 200 us refresh period | -0.5 to 0.5% | 0.03% | 0.12% | 0.04% | 0.07% | -0.22% | hold |
-| Output step after a refresh exit | -0.5 to 0.5% | -0.14% | -0.22% | 0.20% | -0.23% | 0.28% | hold |
+| Output step after a refresh exit | -0.5 to 0.5% | -0.13% | -0.22% | 0.20% | -0.23% | 0.28% | hold |
 | Largest current into a parked pin | <= 1 uA | 0.000 uA | 0.005 uA | 0.000 uA | 0.000 uA | 0.167 uA | blk_inmux |
-| Model against transistors, 300 mV peak at 10 MHz | -0.5 to 0.5 dB | 0.03 dB | 0.12 dB | -0.02 dB | 0.10 dB | -0.01 dB | model |
+| Model against transistors, 300 mV peak at 10 MHz | -0.5 to 0.5 dB | 0.02 dB | 0.12 dB | -0.02 dB | 0.10 dB | -0.01 dB | model |
 | k_eq of the model | 0.45 to 0.6 | 0.501 | 0.496 | 0.553 | 0.543 | 0.505 | model_pair |
 | Mirror ratio of the model | 0.45 to 0.55 | 0.516 | 0.513 | 0.518 | 0.508 | 0.523 | model_pair |
 | Sequencer bench failures, self-checking run and Icarus reset test | 0 | 0 |  |  |  |  | seqbench |
 | Routing violations of the sequencer, stock OpenROAD flow | 0 | 0 |  |  |  |  | flow |
 | Worst slack at the flow's slow and fast corners, 5% derate | >= 0 ns | 0.231 ns slow, 0.096 ns fast |  |  |  |  | flow |
 
-The offset row (30 fixed mismatch seeds at tt) reads 29.2 mV at 3 sigma about the mean against 40 mV. The stretch row
+The same loop as testbuf_pm, at ss, 1.6 V and -40 C with low resistors and capacitors, a crossing that the sign-off
+corners leave out, reads 63.6 deg against 55 deg (row testbuf_pm_crossing of `signoff/etaquad_crossing.toml`).
+The offset row (30 fixed mismatch seeds at tt) reads 30.1 mV at 3 sigma about the mean against 40 mV. The stretch row
 tempco, the gain change from 0 to 85 C at tt, reads -25.4% against its 25% and is missed; gear at reltol 1e-4 had read
 -24.0%. A blank cell is a corner that the row does not state. The standby current is stated at tt (row standby); at
 the other corners it is printed against the same budget as the stretch row standby_corners; at ff_hot it reads 3.36
 uA, over 1 uA, and which devices draw it was not broken down.
 
-`make mismatch` records the offset beyond typical and the buffers' offsets (signoff sim on an intermediate state of
-these sources, not kept as a commit, schematic blocks around the extracted fg_core, 30 seeds each; the datasheet has
-the whole record):
+`make mismatch` records the offset beyond typical and the buffers' offsets, 30 seeds each, and the datasheet has the
+whole record. The ss_hot offset comes from signoff sim on the sources of commit 0e57abd with the five blocks
+extracted. The other three come from an intermediate state of these sources, not kept as a commit, with schematic
+blocks around the extracted fg_core.
 
 | Figure | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit |
 |---|---|---|---|---|---|---|
-| Equivalent input at zero input (offset) | ss_hot | 27.4 mV | 4.9 mV | 12.6 mV | 42.2 mV, missed | 40 mV, stated at tt |
+| Equivalent input at zero input (offset) | ss_hot | 28.7 mV | 4.3 mV | 15.8 mV | 41.6 mV, missed | 40 mV, stated at tt |
 | Equivalent input at zero input (offset) | ff_hot | 26.5 mV | 1.8 mV | 21.0 mV | 32.0 mV | 40 mV, stated at tt |
 | Full-scale tone from before enable (startup_tone) | tt | -0.09% | 0.27% | -0.91% | 0.72% | -1 to 1% |
 | Two-point prediction (twopoint) | tt | -0.10 dB | 0.25 dB | -0.84 dB | 0.64 dB | -1 to 1 dB |
 
-The records ran the decks as they were before the accuracy study: twopoint under gear at 1e-4, which puts its mean
+The tt records ran the decks as they were before the accuracy study: twopoint under gear at 1e-4, which puts its mean
 about 0.05 dB low, and startup_tone under trap at 3e-5, which reads as the present setting does at tt.
 
-Rerunning the three worst ss_hot seeds with one block's mismatch at a time shows that the boot copy's offset moves the
-ss_hot figure most (8.4 of the 10.4 mV that mismatch adds to the worst of them), then the zero copier and the mirror,
-then fg_core's followers. The two tester buffers, the switches and the MIM capacitors move it by less than 0.05 mV.
-The boot copy reaches out only through the averager's fast mode, so its likely path is the step with which the three
-capacitor units rejoin out when fast falls, 2.5 us before READY; that path was not run on its own.
+The test buffers' two nulling resistors take mismatch draws of their own, which shifts the draw of every device after
+them. On the sources just before them the same 30 seeds read 47.7 mV at ss_hot and 29.2 mV for the offset row at tt.
+With the two resistors in the netlist and the Miller capacitors wired to the gates as before, each sample reads within
+0.03 mV of the design's (41.6 and 30.1 mV). The resistors themselves move the offset by less than 0.03 mV, and the 6
+mV between the two draws at ss_hot is the spread of a 30-seed record.
+
+On the intermediate state's draws, rerunning the three worst ss_hot seeds with one block's mismatch at a time shows
+that the boot copy's offset moves the ss_hot figure most (8.4 of the 10.4 mV that mismatch adds to the worst of them),
+then the zero copier and the mirror, then fg_core's followers. The two tester buffers, the switches and the MIM
+capacitors move it by less than 0.05 mV. The boot copy reaches out only through the averager's fast mode, so its
+likely path is the step with which the three capacitor units rejoin out when fast falls, 2.5 us before READY; that
+path was not run on its own.
 
 The refresh period is 200 us of READY (REFRESH_PERIOD = 2000 cycles); a refresh holds out for 14.5 us, and both hold
 rows (drift over one period, step after a refresh exit) are met at every corner. The records of `make hold` are given
@@ -190,7 +201,7 @@ not met.
 
 The dots are the linearity runs on transistors (a clean-clone CI run on commit 3cc3b67, whose figures the run above
 repeats, extracted fg_core), the lines the model's record in 5 mV steps (`make model-linearity` on the parameters of
-`make model`, commit 37067c9, equal to the CI run's); the right panel shows each one's
+`make model`, commit 37067c9, whose pair and averager fits equal the CI run's); the right panel shows each one's
 deviation from its own fitted c·A². The plot is drawn by `tools/plot_square_law.py`.
 
 ### Layout
@@ -198,7 +209,7 @@ deviation from its own fitted c·A². The plot is drawn by `tools/plot_square_la
 Each drawn block is one short gdstk script in `layout/`, on the layer table and shapes of `layout/sky130.py`. Each has
 a configuration of its own, `signoff/etaquad_BLOCK.toml` (fg_core's is `signoff/etaquad_core.toml`), with DRC, LVS,
 the extraction and one row read from a short bench of that block alone on its extraction. Figures are from the CI run
-on 61b1e66, least to greatest over the five corners.
+on 0e57abd, least to greatest over the five corners.
 
 | Block | Size (um) | Matching drawn | Own row, limit | Figure |
 |---|---|---|---|---|
@@ -241,24 +252,25 @@ copies, and the averager's res_end wired 35 um on the floating side of the hold 
 
 Design-review figures from the run above: the output cascode's V_SD at 600 mV is at least 440 mV, at ss_cold
 (linearity, cascode_vsd_mv), and the op-amp tail's V_DS 226 mV there (servo, tail_mv). Their margins over V_DSAT need
-the schematic's device names; on the schematic (CI run on ce09913) they were 369 mV and 181 mV. The test buffer settles 20 pF
-in 1.6 us at tt (blk_testbuf, signoff sim, schematic), longer than the 1 us budget of the plan. Its offset mismatch
-shows in the startup_tone and twopoint records above. The crossings of the specification's ranges
-(`make crossings`) are recorded in doc/crossings.rst. Their first run found two cases at -40 C. The zero block's
-first zero with the residual forced to +3 sigma left -6% of full scale in its bench; the cause was the bench, whose
-mirror inputs started from fixed currents, and with the inputs started as the detector starts them it leaves at
-most 0.65% at the crossings (schematic of mirror, zero and averager), while the whole detector with the same error
-on the pair (zero_skew_high and zero_skew_low, signoff sim at ss_cold on the sources of 75fd2ab, schematic blocks
-around the extracted fg_core) leaves 0.33% and 0.17% with both hold nodes within 0.05 mV of their final
-values. The boot copy's offset is 11.6 and 17.4 mV at the two cold crossings, and the rows it serves (startup_tone,
-restart, hold) are met there (signoff sim on the sources of 75fd2ab, schematic blocks around the extracted fg_core).
+the schematic's device names; on the schematic (CI run on ce09913) they were 369 mV and 181 mV. The test buffer
+settles 20 pF in 1.58 us at tt (blk_testbuf, signoff sim on the sources of 0e57abd, schematic), longer than the 1 us
+budget of the plan. Its offset mismatch shows in the startup_tone and twopoint records above. The crossings of the
+specification's ranges (`make crossings`) are recorded in doc/crossings.rst. Their first run found two cases at -40 C.
+The zero block's first zero with the residual forced to +3 sigma left -6% of full scale in its bench; the cause was
+the bench, whose mirror inputs started from fixed currents, and with the inputs started as the detector starts them it
+leaves at most 0.65% at the crossings (schematic of mirror, zero and averager), while the whole detector with the same
+error on the pair (zero_skew_high and zero_skew_low, signoff sim at ss_cold on the sources of 75fd2ab, schematic
+blocks around the extracted fg_core) leaves 0.33% and 0.17% with both hold nodes within 0.05 mV of their final values.
+The boot copy's offset is 11.6 and 17.4 mV at the two cold crossings, and the rows it serves (startup_tone, restart,
+hold) are met there (signoff sim on the sources of 75fd2ab, schematic blocks around the extracted fg_core).
 
-CI wall time on 8 cores: 1607 s (26.8 minutes) in the clean-clone run on 61b1e66 above, with 207 CPU-minutes in all,
-so the machine is busy from start to end. A second clean-clone run, on 3888ea3, whose benches are the same, took
-1860 s (31.0 minutes) with 239 CPU-minutes, over the 30-minute aim, so the aim is not met steadily and stands in
-`signoff/pending`. The four block configurations and the extraction of four more blocks cost about 36 CPU-minutes
-over the run on ce09913 (1426 s, 171 CPU-minutes), which had fg_core alone drawn. bandwidth and tempco could go back
-to trap at reltol 3e-5, which the accuracy study allows; that was not tried. The options tried for CI time are in doc/failures.rst.
+CI wall time on 8 cores: 1957 s (32.6 minutes) in the clean-clone run on 0e57abd above, with 249 CPU-minutes in all,
+so the machine is busy from start to end, and the aim of 30 minutes is missed. Two earlier clean-clone runs, whose
+benches were these less the crossing configuration (90 s of one core), took 1607 s (207 CPU-minutes, 61b1e66) and
+1860 s (239 CPU-minutes, 3888ea3), so the aim is not met steadily and stands in `signoff/pending`. The four block
+configurations and the extraction of four more blocks cost about 36 CPU-minutes over the run on ce09913 (1426 s, 171
+CPU-minutes), which had fg_core alone drawn. bandwidth and tempco could go back to trap at reltol 3e-5, which the
+accuracy study allows; that was not tried. The options tried for CI time are in doc/failures.rst.
 
 Every configuration ends SIGNOFF PASS. `signoff/pending` holds one row of the project's own, the CI wall time above.
 
@@ -348,13 +360,13 @@ squarer, counts the settling clocks and raises READY (ready_us), the tester read
 (predicted_v), the measured output at 300 mV peak (o_tone_v) and their ratio (err_db).
 
 Other targets: `make model-linearity`, `make model-frequency`, `make model-temperature` (records on the fitted model),
-`make seqbench`, `make flow`, `make inmux-ron` (input
-switch on-resistance at ss_cold and ss_hot), `make cmstep` (common-mode step after the zero), `make hold` (3 ms hold
-records at ss_hot and ff_hot), `make crossings` (each block's own bench at the crossings of the specification's
-ranges, through `tools/crossings.toml`), `make accuracy` (each row's bench at its worst corner under tighter
-integration settings, doc/accuracy.rst), `make mismatch` (30-seed records beyond typical and the ss_hot offset's
-sensitivity by block, through `tools/mismatch.toml`), `make signoff`. `tools/plot_layout.py BLOCK` draws doc/BLOCK_layout.png from the GDS through the klayout
-module (`$PYTHON_EXE tools/plot_layout.py mirror`).
+`make seqbench`, `make flow`, `make inmux-ron` (input switch on-resistance at ss_cold and ss_hot), `make cmstep`
+(common-mode step after the zero), `make hold` (3 ms hold records at ss_hot and ff_hot), `make crossings` (each
+block's own bench and the buffers' loop at the crossings of the specification's ranges, through
+`tools/crossings.toml`), `make accuracy` (each row's bench at its worst corner under tighter integration settings,
+doc/accuracy.rst), `make mismatch` (30-seed records beyond typical and the ss_hot offset's sensitivity by block,
+through `tools/mismatch.toml`), `make signoff`. `tools/plot_layout.py BLOCK` draws doc/BLOCK_layout.png from the GDS
+through the klayout module (`$PYTHON_EXE tools/plot_layout.py mirror`).
 
 `.ci/run` builds the sequencer for d_cosim and the layout, runs the tests and the whole sign-off on every configuration
 in `signoff/` side by side, and prints `signoff/pending`.
