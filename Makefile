@@ -83,9 +83,9 @@ seqbench: venv
 
 # each block's own bench, and the buffers' loop, once at the crossings of the specification's ranges
 CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_hot_passives_low,ff_cold_passives_high,ss_cold_passives_low
-BLOCK_BENCHES := blk_fg_core blk_rstboost blk_inmux blk_bias blk_servo_amp blk_mirror blk_zero blk_averager blk_testbuf testbuf_loop
+CROSSING_BENCHES := blk_fg_core blk_rstboost blk_inmux blk_bias blk_servo_amp blk_mirror blk_zero blk_averager blk_testbuf testbuf_loop
 crossings: build
-	$(SIGNOFF) sim tools/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --out build/run-crossings
+	$(SIGNOFF) sim tools/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/run-crossings
 
 # the sequencer through the stock OpenROAD flow at its slow and fast corners
 flow: venv

@@ -161,8 +161,8 @@ Failures
   simulator options can give").
 
 No other failure was seen in the figures above; the rest of each bench's printed figures were not read one
-by one. Of the whole-detector rows only startup_tone, restart and hold were run at the crossings, and only at
-the two cold ones.
+by one. Of the whole-detector rows only startup_tone, restart and hold were run at these four crossings, and only
+at the two cold ones.
 
 Low passives at ss and -40 C
 ----------------------------
