@@ -20,7 +20,11 @@ capacitors on vba. A two-stage Miller op-amp servos the pair's bias node vb unti
 current, so each pair gate sits just above threshold at every corner. A cascode mirror carries the pair's current
 at a ratio of 1/2 into the output node and subtracts the replica's current. A twin current copier stores the
 remaining zero-input current at every enable and every refresh and subtracts it. An RC averager of res_high_po and
-cap_mim_m3_1 with its pole near 50 kHz turns the current into the output voltage.
+cap_mim_m3_1 with its pole near 50 kHz turns the current into the output voltage. For the first 6 µs of the settle
+phase before READY, three of its four capacitor units follow out through a third buffer, the boot copy (fast), so a
+tone present at enable settles by READY. A load on out is not sped up by the fast phase and settles after READY with
+the averager's time constant, so with a capacitive load on out the output at READY can miss the ±1% of the
+full-scale tone rows at READY at the slow corners. Those rows, like every figure here, are for out unloaded.
 
 The floating gates are pseudo-floating: an nfet_01v8 reset switch ties each of the six gates to its return node
 while rst is high, and its off leakage is the only DC path afterwards. All six floating gates have the same switch,
@@ -70,7 +74,8 @@ Supply                               1.6 to 1.98 V
 Temperature                          −40 to 125 °C
 Clock                                10 MHz
 Input                                60 to 600 mV peak differential, 100 kHz to 10 MHz, through 1 kΩ a side
-Output load                          outref held at 0.3 V by the host; atout, atref 20 pF ∥ 10 MΩ
+Output load                          out unloaded in every figure (Design); outref held at 0.3 V by the host;
+                                     atout, atref 20 pF ∥ 10 MΩ
 ===================================  =========================================
 
 Electrical characteristics
@@ -149,7 +154,8 @@ model records from its parameters.
      - within ±2% of full scale
      - extracted
      - CI, residual
-   * - Equivalent input at zero input, 3σ of 30 fixed mismatch seeds at tt
+   * - Equivalent DC differential input at zero input (the rms of a tone, whose peak is √2 larger), 3σ of 30
+       fixed mismatch seeds at tt
      -
      - 30.1 mV
      -
@@ -226,14 +232,14 @@ model records from its parameters.
      - within ±1%
      - extracted
      - CI, startup
-   * - Output at READY against 40 µs later, full-scale tone from before enable
+   * - Output at READY against 40 µs later, full-scale tone from before enable, out unloaded
      - −0.42%
      - −0.06%
      - −0.04%
      - within ±1%
      - extracted
      - CI, startup_tone
-   * - Same, after a change from test to normal mode
+   * - Same, after a change from test to normal mode, out unloaded
      - −0.42%
      - −0.07%
      - −0.04%
@@ -325,11 +331,15 @@ nothing. The ss_hot offset comes from `signoff sim` on the sources of commit 0e5
 The other figures below come from `signoff sim` on an intermediate state of these sources before the accuracy study
 (not kept as a commit; the earlier fg_core drawing), with the schematic blocks around the extracted fg_core.
 
+The offset bench reads the equivalent input as the DC differential input on the test bus that gives the output at
+zero input, with the gain taken from its ±300 mV DC points. A tone of that rms gives the same output, so a tone's
+peak is √2 larger than the figures below.
+
 =======================================================  ======  ======  =====  =========  =========  =====  ======
 Figure                                                   Corner  Mean    σ      Mean − 3σ  Mean + 3σ  Limit  Result
 =======================================================  ======  ======  =====  =========  =========  =====  ======
-Equivalent input at zero input, mV                       ss_hot  28.71   4.30   15.80      41.61      ±40    missed
-Equivalent input at zero input, mV                       ff_hot  26.50   1.84   20.98      32.02      ±40    met
+Equivalent DC differential input at zero input, mV       ss_hot  28.71   4.30   15.80      41.61      ±40    missed
+Equivalent DC differential input at zero input, mV       ff_hot  26.50   1.84   20.98      32.02      ±40    met
 Output at READY against 40 µs later, full-scale tone, %  tt      −0.092  0.272  −0.908     0.724      ±1     met
 10 MHz prediction from two test-mode DC points, dB       tt      −0.101  0.247  −0.841     0.639      ±1     met
 =======================================================  ======  ======  =====  =========  =========  =====  ======
@@ -450,8 +460,9 @@ Refresh and hold
 ----------------
 
 In normal mode the sequencer refreshes the gates and both copiers every 200 µs of READY (REFRESH_PERIOD = 2000
-cycles). A refresh holds out for 14.5 µs, with ready kept high. Over one period the output moves by at most 0.11% of
-full scale, and the step after a refresh exit is at most −0.26% (hold bench, all corners). The 3 ms records of
+cycles). A refresh holds out for 14.5 µs, with ready kept high. Over one period the output moves by at most 0.22% of
+full scale (−0.22% at ff_hot), and the step after a refresh exit is at most 0.28% (+0.28% at ff_hot), from the hold
+bench at every corner in the CI run (Electrical characteristics). The 3 ms records of
 `make hold` (sources of commit 6555e2f, extracted core) give the residual at zero input at 0.1, 1 and 3 ms after READY:
 
 ============================  ==================  ==================
@@ -501,7 +512,7 @@ Not met
 - The standby current at ff, 125 °C is 3.36 µA, over the 1 µA stated at tt.
 - The gain changes by −25.4% from 0 to 85 °C at tt, over the ±25% of the stretch row (tempco, trap at reltol 1e-5;
   gear at 1e-4 had read −24.0%).
-- The equivalent input at zero input reaches 41.6 mV at mean + 3σ of 30 seeds at ss_hot, over the 40 mV stated at
-  typical (Mismatch).
+- The equivalent DC differential input at zero input (the rms of a tone) reaches 41.6 mV at mean + 3σ of 30 seeds at
+  ss_hot, over the 40 mV stated at typical (Mismatch).
 - The test buffer settles 20 pF in 1.58 µs at tt, longer than the 1 µs planned; the twopoint row is met (blk_testbuf,
   `signoff sim` on the sources of 0e57abd, schematic).

@@ -307,7 +307,8 @@ failing case, severity, the fix that went into the design, and the run that cove
      - ``make hold`` (cases stopped_skew_high and stopped_skew_low)
      - yes
    * - G8
-     - The offset row is stated at tt. At ss_hot a review run gave mean + 3 sigma of 42.2 mV.
+     - The offset row is stated at tt. At ss_hot a review run gave mean + 3 sigma of 42.2 mV, a DC differential
+       input.
      - minor (the row is stated at typical)
      - 30-seed records at ss_hot and ff_hot and a sensitivity run by block at ss_hot, outside CI.
      - ``make mismatch``; the records in the datasheet
@@ -323,6 +324,13 @@ failing case, severity, the fix that went into the design, and the run that cove
      - minor
      - 100 kOhm in series with each Miller capacitor.
      - etaquad_crossing (row testbuf_pm_crossing) in CI
+     - yes
+   * - G11
+     - Offset readable as a tone's peak, tone rows at READY silent on out's load, a hold sentence
+       against its table.
+     - minor
+     - Offset named a DC input, out stated unloaded, hold figures as tabled.
+     - offset, startup_tone, restart, hold (CI)
      - yes
 
 Drawn blocks

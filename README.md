@@ -53,10 +53,14 @@ After en rises, the sequencer starts the bias and servo with the gates tied to t
 and shorts the inputs at their common mode (EQUALIZE, 10), releases the gates (HOLD, 10), lets both copiers settle
 (ZERO, 35) and lets the averager settle (SETTLE, 85) before READY. Both copiers track from the start of RESET, from
 hold nodes precharged by a diode replica while rst is high. For the first 60 cycles of SETTLE three of the averager's
-four capacitor units follow out through the boot buffer (fast), so a tone present at enable settles within SETTLE.
-The averager is shorted to outref in OFF and RESET, so each sequence settles from the zero. READY rises 18.3 us after
-en at every corner. A change of test restarts the sequence at RESET with the new routing. en low is taken
-asynchronously: a dropout shorter than a clock still drops READY and restarts the sequence.
+four capacitor units follow out through the boot buffer (fast), so with out unloaded a tone present at enable
+settles within SETTLE. The averager is shorted to outref in OFF and RESET, so each sequence settles from the zero.
+READY rises 18.3 us after en at every corner. A change of test restarts the sequence at RESET with the new routing. en
+low is taken asynchronously: a dropout shorter than a clock still drops READY and restarts the sequence.
+
+Every figure in this README is for out unloaded. A load on out is not sped up by the fast phase and settles after
+READY with the averager's time constant, so with a capacitive load on out the output at READY can miss the -1 to 1%
+of the startup_tone and restart rows at the slow corners.
 
 In normal mode the sequencer refreshes the gates and both copiers every 200 us (REFRESH_PERIOD = 2000 cycles, a
 parameter of etaquad_seq). A refresh runs RESET to ZERO with out held, ready kept high and the inputs cut from its
@@ -107,8 +111,8 @@ read the 10 MHz rows up to 0.21 dB low, the full scale 4.4 mV low and startup_to
 | Test buffers' and boot copy's phase margin, worst load and level | >= 55 deg | 78.1 deg | 80.9 deg | 72.0 deg | 76.3 deg | 70.7 deg | testbuf_loop |
 | READY after enable | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | startup |
 | Zero-input output at READY against 30 us later | -1 to 1% | -0.01% | 0.00% | -0.02% | 0.00% | -0.02% | startup |
-| Full-scale tone from before enable: READY against 40 us later | -1 to 1% | -0.06% | -0.42% | -0.04% | -0.22% | -0.06% | startup_tone |
-| Test to normal mode with a full-scale tone: READY against 40 us later | -1 to 1% | -0.07% | -0.42% | -0.04% | -0.22% | -0.07% | restart |
+| Full-scale tone from before enable, out unloaded: READY against 40 us later | -1 to 1% | -0.06% | -0.42% | -0.04% | -0.22% | -0.06% | startup_tone |
+| Test to normal mode with a full-scale tone, out unloaded: READY against 40 us later | -1 to 1% | -0.07% | -0.42% | -0.04% | -0.22% | -0.07% | restart |
 | READY after a change of test | <= 20 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | 18.32 us | restart |
 | READY falls on a 50 ns en dropout (1 if it fell) | 1 | 1 | 1 | 1 | 1 | 1 | dropout |
 | READY again after a 50 ns en dropout | <= 20 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | 18.37 us | dropout |
@@ -125,7 +129,8 @@ read the 10 MHz rows up to 0.21 dB low, the full scale 4.4 mV low and startup_to
 
 The same loop as testbuf_pm, at ss, 1.6 V and -40 C with low resistors and capacitors, a crossing that the sign-off
 corners leave out, reads 63.6 deg against 55 deg (row testbuf_pm_crossing of `signoff/etaquad_crossing.toml`).
-The offset row (30 fixed mismatch seeds at tt) reads 30.1 mV at 3 sigma about the mean against 40 mV. The stretch row
+The offset row, the equivalent DC differential input at zero input (the rms of a tone, whose peak is √2 larger),
+reads 30.1 mV at 3 sigma about the mean of 30 fixed mismatch seeds at tt against 40 mV. The stretch row
 tempco, the gain change from 0 to 85 C at tt, reads -25.4% against its 25% and is missed; gear at reltol 1e-4 had read
 -24.0%. A blank cell is a corner that the row does not state. The standby current is stated at tt (row standby); at
 the other corners it is printed against the same budget as the stretch row standby_corners; at ff_hot it reads 3.36
@@ -138,8 +143,8 @@ blocks around the extracted fg_core.
 
 | Figure | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limit |
 |---|---|---|---|---|---|---|
-| Equivalent input at zero input (offset) | ss_hot | 28.7 mV | 4.3 mV | 15.8 mV | 41.6 mV, missed | 40 mV, stated at tt |
-| Equivalent input at zero input (offset) | ff_hot | 26.5 mV | 1.8 mV | 21.0 mV | 32.0 mV | 40 mV, stated at tt |
+| Equivalent DC differential input at zero input (offset) | ss_hot | 28.7 mV | 4.3 mV | 15.8 mV | 41.6 mV, missed | 40 mV, stated at tt |
+| Equivalent DC differential input at zero input (offset) | ff_hot | 26.5 mV | 1.8 mV | 21.0 mV | 32.0 mV | 40 mV, stated at tt |
 | Full-scale tone from before enable (startup_tone) | tt | -0.09% | 0.27% | -0.91% | 0.72% | -1 to 1% |
 | Two-point prediction (twopoint) | tt | -0.10 dB | 0.25 dB | -0.84 dB | 0.64 dB | -1 to 1 dB |
 
