@@ -24,7 +24,7 @@ cap_mim_m3_1 with its pole near 50 kHz turns the current into the output voltage
 phase before READY, three of its four capacitor units follow out through a third buffer, the boot copy (fast), so a
 tone present at enable settles by READY. A load on out is not sped up by the fast phase and settles after READY with
 the averager's time constant, so with a capacitive load on out the output at READY can miss the ±1% of the
-full-scale tone rows at READY at the slow corners. Those rows, like every figure here, are for out unloaded.
+full-scale tone rows at READY at the slow corners.
 
 The floating gates are pseudo-floating: an nfet_01v8 reset switch ties each of the six gates to its return node
 while rst is high, and its off leakage is the only DC path afterwards. All six floating gates have the same switch,

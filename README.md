@@ -128,9 +128,10 @@ read the 10 MHz rows up to 0.21 dB low, the full scale 4.4 mV low and startup_to
 | Worst slack at the flow's slow and fast corners, 5% derate | >= 0 ns | 0.231 ns slow, 0.096 ns fast |  |  |  |  | flow |
 
 The same loop as testbuf_pm, at ss, 1.6 V and -40 C with low resistors and capacitors, a crossing that the sign-off
-corners leave out, reads 63.6 deg against 55 deg (row testbuf_pm_crossing of `signoff/etaquad_crossing.toml`).
-The offset row, the equivalent DC differential input at zero input (the rms of a tone, whose peak is √2 larger),
-reads 30.1 mV at 3 sigma about the mean of 30 fixed mismatch seeds at tt against 40 mV. The stretch row
+corners leave out, reads 63.6 deg against 55 deg in the same run (row testbuf_pm_crossing of
+`signoff/etaquad_crossing.toml`, testbuf as a schematic). The offset row, the equivalent DC differential input at zero
+input (the rms of a tone, whose peak is √2 larger), reads 30.1 mV at 3 sigma about the mean of 30 fixed mismatch seeds
+at tt against 40 mV in the same run, with the five blocks extracted. The stretch row
 tempco, the gain change from 0 to 85 C at tt, reads -25.4% against its 25% and is missed; gear at reltol 1e-4 had read
 -24.0%. A blank cell is a corner that the row does not state. The standby current is stated at tt (row standby); at
 the other corners it is printed against the same budget as the stretch row standby_corners; at ff_hot it reads 3.36
